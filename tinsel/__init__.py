@@ -1,0 +1,1 @@
+"""tinsel-front design and measurement code."""
