@@ -1,0 +1,50 @@
+tinsel-front IIP3 with and without the auxiliary, side by side
+.include circuits/tinsel_front.spice
+.include benches/fixture.spice
+
+* the same cells with VBA tied to VSS, so the input network is unchanged
+.subckt tinsel_front_auxoff RFIP RFIN OUTP OUTN IBIAS EN VDD VSS
+XCORE RFIP RFIN OUTP OUTN vbm vcas VSS VDD enb preb VSS lna_core
+XBM IBIAS vbm vcas VDD en VSS lna_bias_main
+XBA vbm vcas VSS VDD enb VSS lna_bias_aux
+XEN EN en enb pre preb VDD VSS lna_enable
+XLD OUTP OUTN VDD VSS lna_load
+.ends tinsel_front_auxoff
+
+.param etone=25.15m
+VDD vdd 0 {vdd}
+VENB enb_in 0 0
+
+* macro as built
+XREF1 ibias1 vdd bench_ibias
+XDRV1 enb_in en1 vdd bench_endrive
+VSP1 sp1 0 sin(0 {etone} 880meg 0 0 0)
+VSP2 sp sp1 sin(0 {etone} 920meg 0 0 0)
+VSN1 sn1 0 sin(0 {etone} 880meg 0 0 180)
+VSN2 sn sn1 sin(0 {etone} 920meg 0 0 180)
+RSP1 sp rfip1 50
+RSN1 sn rfin1 50
+CLP1 outp1 0 200f
+CLN1 outn1 0 200f
+XDUT rfip1 rfin1 outp1 outn1 ibias1 en1 vdd 0 tinsel_front
+
+* auxiliary gates grounded, same sources
+XREF2 ibias2 vdd bench_ibias
+XDRV2 enb_in en2 vdd bench_endrive
+RSP2 sp rfip2 50
+RSN2 sn rfin2 50
+CLP2 outp2 0 200f
+CLN2 outn2 0 200f
+XOFF rfip2 rfin2 outp2 outn2 ibias2 en2 vdd 0 tinsel_front_auxoff
+
+.options method=gear reltol=1e-5 vntol=1n abstol=1e-13
+.control
+save v(outp1) v(outn1) v(outp2) v(outn2)
+tran 10p 350n 0 10p
+let vod = v(outp1) - v(outn1)
+let vod_off = v(outp2) - v(outn2)
+set wr_singlescale
+set wr_vecnames
+wrdata dsgain.txt vod vod_off
+.endc
+.end

@@ -1,0 +1,38 @@
+* lna_bias_main replica bias for the main gates and cascodes
+.subckt lna_bias_main ibias vbm vcas vdd en vss
+* input diode for the 100 uA reference, near gm/ID 10 at L 0.5u for mirror accuracy
+XMI ibias ibias si vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMFI si en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* NMOS mirror 1:1 into the PMOS diode, so the pin stays apart from VBM
+XMN pg ibias sn vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMFN sn en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* PMOS mirror, 100 uA to each branch at 2 uA/um and L 0.5u, near weak inversion so that the
+* VCAS branch keeps its current with only 0.1 V across MP2
+XMP0 pg pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XMP1 vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XMP2 vcas pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+
+* main replica, one half scaled 1:48: M2r 10u over M1r 1.4375u (one finger of M1) at the main devices' current density,
+* diode-connected through the cascode so that its drain sits where M1's does
+XM2R vbm vcas rs vss sg13_lv_nmos w=10u l=0.13u ng=4
+XM1R rs vbm rf vss sg13_lv_nmos w=1.4375u l=0.13u ng=1
+* footer 40u wide so that its 3 mV drop barely moves the mirrored main current
+XMFR rf en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* cascode bias: diode M2c at the cascodes' density on 6.5 kohm, so the M1 drain sits near 0.52 V at tt;
+* MP2 runs out of headroom first, which clips VCAS below VDD at the slow corners
+XM2C vcas vcas cs vss sg13_lv_nmos w=10u l=0.13u ng=4
+XRC cs cf vss rppd w=1u l=25u
+XMFC cf en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* decoupling, 2 pF each
+XCBM vbm vss cap_cmim w=36.5u l=36.5u
+XCCAS vcas vss cap_cmim w=36.5u l=36.5u
+
+* wiring
+XCW1 pg vss cparasitic c=10f
+XCW2 vbm vss cparasitic c=20f
+XCW3 vcas vss cparasitic c=20f
+.ends lna_bias_main

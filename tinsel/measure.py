@@ -1,0 +1,338 @@
+"""Tone measurements on ngspice waveforms"""
+
+import dataclasses
+import math
+import os
+import pathlib
+
+import numpy as np
+
+POINTS_PER_PERIOD = 64
+WHOLE_TOLERANCE = 1e-6
+
+# ngspice writes nine significant digits unless numdgt is raised, so an amplitude
+# below a part in 1e8 of the waveform's peak is not resolved by the data
+RESOLUTION = 1e-8
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class TwoTone:
+    fundamentals: tuple
+    intermods: tuple
+    floor: float
+    iip3_dbm: float
+
+    @property
+    def fundamental(self):
+        return min(self.fundamentals)
+
+    @property
+    def intermod(self):
+        return max(self.intermods)
+
+
+@dataclasses.dataclass
+class Settling:
+    time_ns: float
+    final: float
+    final_start: float
+    final_stop: float
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # locate the columns
+    header = lines[0][1]
+    lowered = [name.lower() for name in header]
+    if lowered[0] != "time":
+        raise MeasureError(f"{path}: header begins with {header[0]!r}, not time (write with wr_vecnames and wr_singlescale)")
+    columns = {}
+    for name in ["time", *names]:
+        count = lowered.count(name.lower())
+        if count == 0:
+            raise MeasureError(f"{path}: no vector {name!r} in the header ({' '.join(header)})")
+        if count > 1:
+            raise MeasureError(f"{path}: vector {name!r} appears {count} times in the header (write with wr_singlescale)")
+        columns[name] = lowered.index(name.lower())
+
+    # parse the rows
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: empty file ({len(rows)} data rows under the header)")
+    data = np.empty((len(rows), len(header)))
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != len(header):
+            kind = "short row" if len(fields) < len(header) else "long row"
+            raise MeasureError(f"{path}:{number}: {kind}, {len(fields)} fields under a header of {len(header)}")
+        try:
+            data[index] = [float(field) for field in fields]
+        except ValueError:
+            bad = next(field for field in fields if not _is_number(field))
+            raise MeasureError(f"{path}:{number}: non-numeric field {bad!r}") from None
+    finite = np.isfinite(data).all(axis=1)
+    if not finite.all():
+        number = rows[int(np.argmin(finite))][0]
+        raise MeasureError(f"{path}:{number}: non-finite value")
+
+    # check the time axis
+    time = data[:, 0]
+    stalled = np.flatnonzero(np.diff(time) <= 0)
+    if len(stalled):
+        index = stalled[0] + 1
+        raise MeasureError(
+            f"{path}:{rows[index][0]}: time does not increase ({time[index]:.9e} s after {time[index - 1]:.9e} s)"
+        )
+    return {name: data[:, column].copy() for name, column in columns.items()}
+
+
+def bench_file(name):
+    """A file that the bench wrote into the folder named by SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so the bench's output folder is unknown")
+    path = pathlib.Path(folder) / name
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (the bench wrote no waveform)")
+    return path
+
+
+def dbm_to_amplitude(pin_dbm, r=50.0):
+    """Peak voltage across a matched load r for an available power; the source EMF is twice this."""
+    return math.sqrt(2.0 * r * 1e-3 * 10.0 ** (pin_dbm / 10.0))
+
+
+def amplitude_to_dbm(amplitude, r=50.0):
+    """Available power whose matched-load peak voltage is amplitude."""
+    if not amplitude > 0:
+        raise MeasureError(f"amplitude {amplitude} has no power in dBm")
+    return 10.0 * math.log10(amplitude**2 / (2.0 * r) / 1e-3)
+
+
+def tone(time, signal, freq, start, stop):
+    """Complex peak amplitude of one tone over whole periods from start to stop."""
+    amplitudes, _ = _project(time, signal, [freq], start, stop)
+    return complex(amplitudes[0])
+
+
+def iip3_dbm(time, signal, f1, f2, pin_dbm, start, stop):
+    """Input intercept from the weaker fundamental and the stronger IM3 tone."""
+    spacing = abs(f2 - f1)
+    if spacing == 0 or min(f1, f2) <= 0:
+        raise MeasureError(f"tones at {f1 / 1e6:g} and {f2 / 1e6:g} MHz are not two positive frequencies")
+    span = stop - start
+    periods = _whole_periods(span, spacing, "the tone spacing")
+    _whole_periods(span, f1, "f1")
+    _whole_periods(span, f2, "f2")
+    lower, upper = 2 * f1 - f2, 2 * f2 - f1
+    if min(lower, upper) <= 0:
+        raise MeasureError(f"an IM3 tone falls at or below zero ({lower / 1e6:g} and {upper / 1e6:g} MHz)")
+
+    # Probe the empty bins within one tone spacing of each IM3 tone, on both sides,
+    # because numerical residue grows toward the fundamentals. IM3 must stand three
+    # times above their rms, since the same residue lands in the IM3 bins too.
+    offsets = np.arange(1, periods) / span
+    probes = np.concatenate([centre + sign * offsets for centre in (lower, upper) for sign in (-1, 1)])
+
+    # project every line at once
+    amplitudes, peak = _project(time, signal, [f1, f2, lower, upper, *probes], start, stop)
+    magnitudes = np.abs(amplitudes)
+    residue = 3.0 * math.sqrt(np.mean(magnitudes[4:] ** 2)) if len(probes) else 0.0
+    floor = max(RESOLUTION * peak, residue)
+    result = TwoTone(
+        fundamentals=(float(magnitudes[0]), float(magnitudes[1])),
+        intermods=(float(magnitudes[2]), float(magnitudes[3])),
+        floor=floor,
+        iip3_dbm=math.nan,
+    )
+
+    # refuse an undecided figure
+    if result.fundamental <= floor:
+        raise MeasureError(f"a fundamental ({result.fundamental:.3e} V) is at or below the floor of the data ({floor:.3e} V)")
+    if result.intermod <= floor:
+        raise MeasureError(
+            f"IM3 is zero or at or below the floor of the data ({result.intermod:.3e} V against {floor:.3e} V), "
+            "so IIP3 is undecided"
+        )
+    result.iip3_dbm = pin_dbm + 10.0 * math.log10(result.fundamental / result.intermod)
+    return result
+
+
+def gain_db(time, out, ref, freq, start, stop):
+    """Tone gain from ref to out."""
+    output, output_peak = _project(time, out, [freq], start, stop)
+    reference, reference_peak = _project(time, ref, [freq], start, stop)
+    if abs(reference[0]) <= RESOLUTION * reference_peak:
+        raise MeasureError(f"no reference tone at {freq / 1e6:g} MHz")
+    if abs(output[0]) <= RESOLUTION * output_peak:
+        raise MeasureError(f"no output tone at {freq / 1e6:g} MHz")
+    return 20.0 * math.log10(abs(output[0]) / abs(reference[0]))
+
+
+def envelope(time, signal, freq, start, stop):
+    """Tone amplitude over each whole period from start, stamped at the period's end."""
+    if not freq > 0:
+        raise MeasureError(f"tone frequency {freq} is not positive")
+    periods = math.floor((stop - start) * freq + WHOLE_TOLERANCE)
+    if periods < 1:
+        raise MeasureError(f"window of {(stop - start) * 1e9:.3f} ns is shorter than one period")
+    step = 1.0 / (freq * POINTS_PER_PERIOD)
+    time, signal = _window(time, signal, start, stop, step)
+    grid = start + step * np.arange(periods * POINTS_PER_PERIOD)
+    samples = _resample(time, signal, grid).reshape(periods, POINTS_PER_PERIOD)
+    rotation = np.exp(-2j * np.pi * np.arange(POINTS_PER_PERIOD) / POINTS_PER_PERIOD)
+    amplitudes = np.abs(samples @ rotation) * 2.0 / POINTS_PER_PERIOD
+    stamps = start + np.arange(1, periods + 1) / freq
+    return stamps, amplitudes
+
+
+def settle(time, signal, freq, edge, stop, tol_db=0.5, final_periods=16):
+    """Settling of a tone's envelope after an edge, against its mean over the last periods."""
+    stamps, amplitudes = envelope(time, signal, freq, edge, stop)
+    if len(amplitudes) <= final_periods:
+        raise MeasureError(
+            f"{len(amplitudes)} periods from the edge at {edge * 1e9:.3f} ns to {stop * 1e9:.3f} ns, "
+            f"not more than the {final_periods} final periods"
+        )
+
+    # take the final amplitude
+    inside = (np.asarray(time) >= edge) & (np.asarray(time) <= stop)
+    peak = float(np.max(np.abs(np.asarray(signal)[inside]), initial=0.0))
+    final = float(amplitudes[-final_periods:].mean())
+    if final <= RESOLUTION * peak:
+        raise MeasureError(f"final amplitude before {stop * 1e9:.3f} ns is zero")
+
+    # find the last period outside the band
+    ratio = 10.0 ** (tol_db / 20.0)
+    outside = (amplitudes < final / ratio) | (amplitudes > final * ratio)
+    if outside[-final_periods:].any():
+        raise MeasureError(
+            f"envelope never settles within {tol_db} dB of {final:.4g} before {stop * 1e9:.3f} ns"
+        )
+    late = np.flatnonzero(outside)
+    settled = stamps[late[-1]] if len(late) else edge
+    return Settling(
+        time_ns=(settled - edge) * 1e9,
+        final=final,
+        final_start=float(stamps[-final_periods] - 1.0 / freq),
+        final_stop=float(stamps[-1]),
+    )
+
+
+def settling_ns(time, signal, freq, edge, stop, tol_db=0.5, final_periods=16):
+    """Time from an edge until the envelope stays within tol_db of its final value, in ns."""
+    return settle(time, signal, freq, edge, stop, tol_db, final_periods).time_ns
+
+
+def crossings(time, signal, level, rising=True):
+    """Every crossing of a level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before, after = signal[:-1], signal[1:]
+    if rising:
+        hits = np.flatnonzero((before < level) & (after >= level))
+    else:
+        hits = np.flatnonzero((before > level) & (after <= level))
+    fraction = (level - signal[hits]) / (signal[hits + 1] - signal[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def edge_time(time, signal, level, rising=True, after=0.0):
+    """First crossing of a level after a given time."""
+    times = crossings(time, signal, level, rising)
+    times = times[times > after]
+    if not len(times):
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {level:.4g} after {after * 1e9:.3f} ns")
+    return float(times[0])
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def _whole_periods(span, freq, what):
+    count = span * freq
+    whole = round(count)
+    if whole < 1 or abs(count - whole) > WHOLE_TOLERANCE * count:
+        raise MeasureError(
+            f"window of {span * 1e9:.6g} ns holds {count:.6f} periods of {what} ({freq / 1e6:g} MHz), "
+            "not a whole number"
+        )
+    return whole
+
+
+def _window(time, signal, start, stop, step):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasureError(f"time and signal must be two equal vectors ({time.shape} and {signal.shape})")
+    if not stop > start:
+        raise MeasureError(f"window from {start * 1e9:.3f} to {stop * 1e9:.3f} ns is empty")
+
+    # The grid stops one step short of stop, so data that end within a small
+    # fraction of a step of it still cover every grid point.
+    slack = 1e-3 * step
+    if time[0] > start + slack:
+        raise MeasureError(f"data begin at {time[0] * 1e9:.3f} ns, after the window start at {start * 1e9:.3f} ns")
+    if time[-1] < stop - slack:
+        raise MeasureError(
+            f"data end at {time[-1] * 1e9:.3f} ns, before the window end at {stop * 1e9:.3f} ns (truncated waveform)"
+        )
+    return time, signal
+
+
+def _project(time, signal, freqs, start, stop):
+    freqs = np.asarray(freqs, dtype=float)
+    if not np.all(freqs > 0):
+        raise MeasureError(f"tone frequencies must be positive ({freqs})")
+    span = stop - start
+    for freq in freqs:
+        _whole_periods(span, freq, "the tone")
+
+    # resample onto an even grid
+    count = math.ceil(POINTS_PER_PERIOD * freqs.max() * span)
+    step = span / count
+    time, signal = _window(time, signal, start, stop, step)
+    grid = start + step * np.arange(count)
+    samples = _resample(time, signal, grid)
+
+    # correlate with each tone
+    phases = np.exp(-2j * np.pi * np.outer(freqs, grid))
+    return phases @ samples * (2.0 / count), float(np.max(np.abs(samples)))
+
+
+def _resample(time, signal, grid):
+    # Interpolate with a cubic through the four nearest points. Linear interpolation
+    # on ngspice's uneven steps spreads the fundamentals into the IM3 bins.
+    if len(time) < 4:
+        return np.interp(grid, time, signal)
+    base = np.clip(np.searchsorted(time, grid, side="right") - 2, 0, len(time) - 4)
+    nodes = time[base[:, None] + np.arange(4)]
+    values = signal[base[:, None] + np.arange(4)]
+    result = np.zeros(len(grid))
+    for i in range(4):
+        weight = np.ones(len(grid))
+        for j in range(4):
+            if j != i:
+                weight *= (grid - nodes[:, j]) / (nodes[:, i] - nodes[:, j])
+        result += weight * values[:, i]
+    return result
