@@ -4,10 +4,10 @@ tinsel-front IIP3 with and without the auxiliary, side by side
 
 * the same cells with VBA tied to VSS, so the input network is unchanged
 .subckt tinsel_front_auxoff RFIP RFIN OUTP OUTN IBIAS EN VDD VSS
-XCORE RFIP RFIN OUTP OUTN vbm vcas VSS VDD enb preb VSS lna_core
-XBM IBIAS vbm vcas VDD en VSS lna_bias_main
-XBA vbm vcas VSS VDD enb VSS lna_bias_aux
-XEN EN en enb pre preb VDD VSS lna_enable
+XCORE RFIP RFIN OUTP OUTN vbm vcas VSS VDD enable_b pre_b VSS lna_core
+XBM IBIAS vbm vcas VDD enable VSS lna_bias_main
+XBA vbm vcas VSS VDD enable_b VSS lna_bias_aux
+XEN EN enable enable_b pre pre_b VDD VSS lna_enable
 XLD OUTP OUTN VDD VSS lna_load
 .ends tinsel_front_auxoff
 

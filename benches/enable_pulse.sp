@@ -1,8 +1,6 @@
 * lna_enable pulse and edges
 
-* The runner starts ngspice in its work folder, where a relative include fails,
-* so the block is taken from $PWD, the folder the runner was started in.
-.include $PWD/circuits/lna_enable.spice
+.include circuits/lna_enable.spice
 
 * supplies
 * Feed the EN driver apart, so the supply figures hold the block alone.

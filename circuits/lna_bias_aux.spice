@@ -1,6 +1,6 @@
 * lna_bias_aux auxiliary gate bias
 .subckt lna_bias_aux vbm vcas vba vdd enb vss
-* tap of the main replica current: half of M1r at VBM gives 50 uA that tracks the main density
+* tap of the main density: half a finger of M1 at VBM gives 50 uA
 XMNA pa vbm vss vss sg13_lv_nmos w=0.72u l=0.13u ng=1
 
 * PMOS mirror 10:3 down to 15 uA, behind a header that opens while asleep

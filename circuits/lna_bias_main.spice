@@ -8,18 +8,22 @@ XMFI si en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 XMN pg ibias sn vss sg13_lv_nmos w=8u l=0.5u ng=2
 XMFN sn en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* PMOS mirror, 100 uA to each branch at 2 uA/um and L 0.5u, near weak inversion so that the
-* VCAS branch keeps its current with only 0.1 V across MP2
+* PMOS mirror at 2 uA/um and L 0.5u, near weak inversion so that the VCAS branch keeps its
+* current with only 0.1 V across MP2: 100 uA into VCAS, 400 uA into the main replica
 XMP0 pg pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
-XMP1 vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XMP1A vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XMP1B vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XMP1C vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XMP1D vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
 XMP2 vcas pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
 
-* main replica, one half scaled 1:48: M2r 10u over M1r 1.4375u (one finger of M1) at the main devices' current density,
-* diode-connected through the cascode so that its drain sits where M1's does
-XM2R vbm vcas rs vss sg13_lv_nmos w=10u l=0.13u ng=4
-XM1R rs vbm rf vss sg13_lv_nmos w=1.4375u l=0.13u ng=1
-* footer 40u wide so that its 3 mV drop barely moves the mirrored main current
-XMFR rf en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+* main replica, one half scaled 1:12: M2r 40u over M1r of four 1.4375u fingers of M1 at the main
+* density, diode-connected through the cascode so that its drain sits where M1's does; one finger
+* at 100 uA spread the main gm'' by +-25 % over mismatch, because VBM sits where gm'' is steep
+XM2R vbm vcas rs vss sg13_lv_nmos w=40u l=0.13u ng=16
+XM1R rs vbm rf vss sg13_lv_nmos w=5.75u l=0.13u ng=4
+* footer 160u wide so that its 3 mV drop barely moves the mirrored main current
+XMFR rf en vss vss sg13_lv_nmos w=160u l=0.13u ng=32
 
 * cascode bias: diode M2c at the cascodes' density on 6.5 kohm, so the M1 drain sits near 0.52 V at tt;
 * MP2 runs out of headroom first, which clips VCAS below VDD at the slow corners

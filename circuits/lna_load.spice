@@ -6,7 +6,8 @@ RP tp outp 6.79
 LN vdd tn 12n
 RN tn outn 6.79
 
-* tuning capacitor, 2 pF: with the cascode drain, Rf, Cf and the 200 fF mixer gate it resonates 12 nH at 900 MHz
-XCTP outp vss cap_cmim w=36.5u l=36.5u
-XCTN outn vss cap_cmim w=36.5u l=36.5u
+* tuning capacitor, 2.36 pF: with the cascode drain, Rf, Cf and the 200 fF mixer gate it resonates
+* 12 nH at 900 MHz (2 pF put the gain peak at 968 MHz)
+XCTP outp vss cap_cmim w=39.7u l=39.7u
+XCTN outn vss cap_cmim w=39.7u l=39.7u
 .ends lna_load

@@ -43,7 +43,7 @@ class Settling:
     final_stop: float
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = pathlib.Path(path)
     try:
@@ -59,10 +59,10 @@ def read_wrdata(path, names):
     # locate the columns
     header = lines[0][1]
     lowered = [name.lower() for name in header]
-    if lowered[0] != "time":
-        raise MeasureError(f"{path}: header begins with {header[0]!r}, not time (write with wr_vecnames and wr_singlescale)")
+    if lowered[0] != scale.lower():
+        raise MeasureError(f"{path}: header begins with {header[0]!r}, not {scale} (write with wr_vecnames and wr_singlescale)")
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         count = lowered.count(name.lower())
         if count == 0:
             raise MeasureError(f"{path}: no vector {name!r} in the header ({' '.join(header)})")
@@ -89,13 +89,13 @@ def read_wrdata(path, names):
         number = rows[int(np.argmin(finite))][0]
         raise MeasureError(f"{path}:{number}: non-finite value")
 
-    # check the time axis
+    # check the scale
     time = data[:, 0]
     stalled = np.flatnonzero(np.diff(time) <= 0)
     if len(stalled):
         index = stalled[0] + 1
         raise MeasureError(
-            f"{path}:{rows[index][0]}: time does not increase ({time[index]:.9e} s after {time[index - 1]:.9e} s)"
+            f"{path}:{rows[index][0]}: {scale} does not increase ({time[index]:.9e} after {time[index - 1]:.9e})"
         )
     return {name: data[:, column].copy() for name, column in columns.items()}
 
@@ -259,6 +259,43 @@ def edge_time(time, signal, level, rising=True, after=0.0):
         direction = "rising" if rising else "falling"
         raise MeasureError(f"no {direction} crossing of {level:.4g} after {after * 1e9:.3f} ns")
     return float(times[0])
+
+
+@dataclasses.dataclass
+class Residue:
+    gm3_main: float
+    gm3_sum: float
+
+    @property
+    def ratio(self):
+        return abs(self.gm3_sum) / abs(self.gm3_main)
+
+
+def gm3(drive, current, half_width=0.03, degree=5):
+    """Third derivative of a DC transfer at zero drive, from a polynomial fit over +-half_width."""
+    drive = np.asarray(drive, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if drive.min() > -half_width or drive.max() < half_width:
+        raise MeasureError(
+            f"the sweep spans {drive.min():.4g} to {drive.max():.4g} V, short of +-{half_width:.4g} V around the bias"
+        )
+    inside = np.abs(drive) <= half_width
+    if inside.sum() < 4 * (degree + 1):
+        raise MeasureError(f"only {inside.sum()} sweep points within +-{half_width:.4g} V, too few for a fit")
+    scaled = drive[inside] / half_width
+    coefficients = np.polynomial.polynomial.polyfit(scaled, current[inside], degree)
+    return 6.0 * coefficients[3] / half_width**3
+
+
+def residue(drive, sum_current, main_current, half_width=0.03):
+    """gm'' of main plus auxiliary against gm'' of the main device alone, at the bias point."""
+    result = Residue(gm3(drive, main_current, half_width), gm3(drive, sum_current, half_width))
+
+    # a cubic part under the data's resolution leaves the ratio undefined
+    cubic = abs(result.gm3_main) / 6.0 * half_width**3
+    if cubic < RESOLUTION * np.max(np.abs(main_current)):
+        raise MeasureError("the main device shows no gm'' at its bias, so the residue is undefined")
+    return result
 
 
 def _is_number(field):

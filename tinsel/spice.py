@@ -44,6 +44,8 @@ def header(name, mismatch=False):
 def spiceinit():
     osdi = MODELS / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    # let decks include circuits/ and benches/ by their project paths
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     return "\n".join(lines) + "\n"
 

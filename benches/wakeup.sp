@@ -1,0 +1,54 @@
+tinsel-front wake-up, cold and after a short sleep, 900 MHz tone at -30 dBm
+.include circuits/tinsel_front.spice
+.include benches/fixture.spice
+
+* tone EMF a side: 14.14 mV is -30 dBm available from the 100 ohm differential port
+.param etone=14.14m
+
+VDD vdd 0 {vdd}
+XREF ibias vdd bench_ibias
+
+* EN low at the operating point, wake at 50 ns, sleep 60 ns from 1450 ns, wake again at 1510 ns
+VENB enb_in 0 pwl(0 {vdd} 50n {vdd} 51n 0 1450n 0 1451n {vdd} 1510n {vdd} 1511n 0)
+XDRV enb_in en vdd bench_endrive
+
+* antiphase source, 50 ohm a side
+VSP sp 0 sin(0 {etone} 900meg 0 0 0)
+VSN sn 0 sin(0 {etone} 900meg 0 0 180)
+RSP sp rfip 50
+RSN sn rfin 50
+CLP outp 0 200f
+CLN outn 0 200f
+
+XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
+
+.options method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(sp) v(sn) v(en) v(vdd)
+
+* hold about 20 points per RF cycle
+tran 55p 3u 0 55p
+
+* check that the pin itself went low for each sleep and high for each wake
+meas tran supply find v(vdd) at=20n
+meas tran en_asleep max v(en) from=0 to=45n
+meas tran en_awake min v(en) from=60n to=1440n
+meas tran en_napping max v(en) from=1460n to=1505n
+meas tran en_rewoken min v(en) from=1520n to=3u
+
+* Write no waveform when EN missed a level, so that the post script fails
+* rather than timing edges of a pin that never slept.
+let low = 0.1*supply
+let high = 0.9*supply
+if en_asleep < low & en_napping < low & en_awake > high & en_rewoken > high
+  let vod = v(outp) - v(outn)
+  let vemf = v(sp) - v(sn)
+  let en = v(en)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wakeup.txt vod vemf en
+else
+  echo "wakeup: EN pin missed its sleep or wake level, no waveform written"
+end
+.endc
+.end
