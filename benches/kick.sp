@@ -3,7 +3,7 @@ tinsel-front ringing after input and supply kicks
 .include benches/fixture.spice
 
 * supply with a 10 mV step at 400 ns
-VDC vdd_dc 0 {vdd}
+VDD vdd_dc 0 {vdd}
 VKICK vdd vdd_dc pwl(0 0 400n 0 401n 10m)
 XREF ibias vdd bench_ibias
 
@@ -29,15 +29,25 @@ XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(en) v(vdd)
 
 * resolve the 900 MHz tank with about 20 points a cycle
 tran 50p 760n 0 50p
 
-let vod = v(outp) - v(outn)
-let vcm = (v(outp) + v(outn))/2
-set wr_singlescale
-set wr_vecnames
-wrdata kick.txt vod vcm
+* check that the pin stayed high throughout
+meas tran vdd_v find v(vdd) at=20n
+meas tran en_wake_v min v(en) from=0 to=760n
+
+* Write no waveform with EN low, so that the post script fails rather than
+* judging a macro that was asleep.
+if en_wake_v > 0.9*vdd_v
+  let vod = v(outp) - v(outn)
+  let vcm = (v(outp) + v(outn))/2
+  set wr_singlescale
+  set wr_vecnames
+  wrdata kick.txt vod vcm
+else
+  echo "kick: EN pin fell below its wake level, no waveform written"
+end
 .endc
 .end

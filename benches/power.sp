@@ -15,7 +15,9 @@ CLN outn 0 200f
 
 XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 
-.options method=gear reltol=1e-4
+* Lower gmin, because the macro starts asleep, where nodes between stacked off devices are
+* held only by leakage, and at ss_cold gmin stepping stops short of the default 1e-12 S.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 save i(VDD) v(en) v(xdut.vbm) v(xdut.vcas) v(xdut.vba)
 tran 1n 3u

@@ -17,14 +17,25 @@ CLN outn 0 200f
 
 XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 
-.options method=gear reltol=1e-4
+* Lower gmin, because the macro starts asleep, where nodes between stacked off devices are
+* held only by leakage, and at ss_cold gmin stepping stops short of the default 1e-12 S.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
-save i(VDD) v(en)
+save i(VDD) v(en) v(vdd)
 tran 1n 3u
+
+* check that the pin itself went high for the wake and low for the sleep
+meas tran vdd_v find v(vdd) at=20n
+meas tran en_wake_v min v(en) from=60n to=1040n
+meas tran en_sleep_v max v(en) from=1060n to=3u
 
 * average the whole supply current once the sleep has settled
 meas tran idd_sleep avg i(VDD) from=2.5u to=3u
-let ileak_ua = -idd_sleep*1e6
-echo "ileak_ua = $&ileak_ua"
+if en_wake_v > 0.9*vdd_v & en_sleep_v < 0.1*vdd_v
+  let ileak_ua = -idd_sleep*1e6
+  echo "ileak_ua = $&ileak_ua"
+else
+  echo "sleep: EN pin missed its wake or sleep level, no leakage figure"
+end
 .endc
 .end

@@ -22,7 +22,9 @@ CLN outn 0 200f
 
 XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 
-.options method=gear reltol=1e-4
+* Lower gmin, because the macro starts asleep, where nodes between stacked off devices are
+* held only by leakage, and at ss_cold gmin stepping stops short of the default 1e-12 S.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 save v(outp) v(outn) v(sp) v(sn) v(en) v(vdd)
 
@@ -30,17 +32,17 @@ save v(outp) v(outn) v(sp) v(sn) v(en) v(vdd)
 tran 55p 3u 0 55p
 
 * check that the pin itself went low for each sleep and high for each wake
-meas tran supply find v(vdd) at=20n
-meas tran en_asleep max v(en) from=0 to=45n
-meas tran en_awake min v(en) from=60n to=1440n
-meas tran en_napping max v(en) from=1460n to=1505n
-meas tran en_rewoken min v(en) from=1520n to=3u
+meas tran vdd_v find v(vdd) at=20n
+meas tran en_sleep1_v max v(en) from=0 to=45n
+meas tran en_wake1_v min v(en) from=60n to=1440n
+meas tran en_sleep2_v max v(en) from=1460n to=1505n
+meas tran en_wake2_v min v(en) from=1520n to=3u
 
 * Write no waveform when EN missed a level, so that the post script fails
 * rather than timing edges of a pin that never slept.
-let low = 0.1*supply
-let high = 0.9*supply
-if en_asleep < low & en_napping < low & en_awake > high & en_rewoken > high
+let low = 0.1*vdd_v
+let high = 0.9*vdd_v
+if en_sleep1_v < low & en_sleep2_v < low & en_wake1_v > high & en_wake2_v > high
   let vod = v(outp) - v(outn)
   let vemf = v(sp) - v(sn)
   let en = v(en)

@@ -1,21 +1,23 @@
 * lna_bias_main replica bias for the main gates and cascodes
 .subckt lna_bias_main ibias vbm vcas vdd en vss
-* input diode for the 100 uA reference, near gm/ID 10 at L 0.5u for mirror accuracy
-XMI ibias ibias si vss sg13_lv_nmos w=8u l=0.5u ng=2
+* input diode for the 100 uA reference; L 1u, because MN's drain swings with VDD and at L 0.5u
+* its channel-length modulation moved the main current by -11 % at ss_hot and +12 % at ff_hot
+XMI ibias ibias si vss sg13_lv_nmos w=16u l=1u ng=4
 XMFI si en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * NMOS mirror 1:1 into the PMOS diode, so the pin stays apart from VBM
-XMN pg ibias sn vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMN pg ibias sn vss sg13_lv_nmos w=16u l=1u ng=4
 XMFN sn en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* PMOS mirror at 2 uA/um and L 0.5u, near weak inversion so that the VCAS branch keeps its
-* current with only 0.1 V across MP2: 100 uA into VCAS, 400 uA into the main replica
-XMP0 pg pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
-XMP1A vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
-XMP1B vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
-XMP1C vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
-XMP1D vbm pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
-XMP2 vcas pg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+* PMOS mirror at 1 uA/um and L 1u, near weak inversion so that the VCAS branch keeps its
+* current with only 0.1 V across MP2, and long so that the legs at VBM and VCAS follow the
+* diode as VDD moves: 100 uA into VCAS, 400 uA into the main replica
+XMP0 pg pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
+XMP1A vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
+XMP1B vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
+XMP1C vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
+XMP1D vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
+XMP2 vcas pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 
 * main replica, one half scaled 1:12: M2r 40u over M1r of four 1.4375u fingers of M1 at the main
 * density, diode-connected through the cascode so that its drain sits where M1's does; one finger

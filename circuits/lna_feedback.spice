@@ -4,10 +4,10 @@
 XCINP rfip gmp cap_cmim w=73u l=73u
 XCINN rfin gmn cap_cmim w=73u l=73u
 
-* shunt feedback Rf, 400 ohm (1.4 squares of 2u): its noise current sets a third of the noise
-* figure, which at 293 ohm missed 5 dB at ff_hot; the gain rises to about 16.5 dB
-XRFP outp fbp vss rppd w=2u l=2.8u
-XRFN outn fbn vss rppd w=2u l=2.8u
+* shunt feedback Rf, 450 ohm (1.6 squares of 2u): its noise current sets a quarter of the noise
+* figure, which missed 5 dB at ff_hot with 293 ohm and at ss_hot with 400 ohm
+XRFP outp fbp vss rppd w=2u l=3.15u
+XRFN outn fbn vss rppd w=2u l=3.15u
 
 * series Cf, 4 pF: blocks the output's DC level from the gate and is 44 ohm beside Rf at 900 MHz
 XCFP fbp gmp cap_cmim w=51.6u l=51.6u

@@ -74,10 +74,11 @@ def derivatives(x, y, half_width, degree=FIT_DEGREE, order=3):
 
 
 def _sweep_deck(device_lengths):
-    # Tight tolerances, because the PSP model has internal nodes and the default
-    # reltol leaves steps of a part in 1e3 in ID, which gm'' turns into spikes.
+    # Tighten reltol, because the PSP model has internal nodes and the default leaves
+    # steps of a part in 1e3 in ID, which gm'' turns into spikes. An abstol below
+    # 1e-13 A stops the operating point from converging.
     lines = [
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-10",
+        ".options reltol=1e-6 abstol=1e-13",
         "VGN gn 0 0",
         "EGP gp 0 gn 0 -1",
     ]
@@ -225,15 +226,20 @@ def _instances(cell):
     path = CIRCUITS / f"{cell}.spice"
     if not path.is_file():
         raise TableError(f"{path}: no such cell")
+    # a comment block holds for every instance below it up to the next blank line
     result = []
     comment = []
+    fresh = False
     for line in path.read_text().splitlines():
         stripped = line.strip()
-        if stripped.startswith("*"):
-            comment.append(stripped.lstrip("* "))
-            continue
         if not stripped:
+            comment = []
             continue
+        if stripped.startswith("*"):
+            comment = (comment if fresh else []) + [stripped.lstrip("* ")]
+            fresh = True
+            continue
+        fresh = False
         fields = stripped.split(";")[0].split()
         model = next((field for field in fields if field in DEVICES), None)
         if fields[0].upper().startswith("X") and model:
@@ -248,8 +254,6 @@ def _instances(cell):
                     "comment": " ".join(comment),
                 }
             )
-        if not stripped.startswith("+"):
-            comment = []
     return result
 
 
@@ -286,12 +290,11 @@ def design_points():
 
     # currents from IBIAS and the drawn width ratios
     replica = IBIAS * width("lna_bias_main", "XMN") / width("lna_bias_main", "XMI")
-    replica *= width("lna_bias_main", "XMP1") / width("lna_bias_main", "XMP0")
+    replica *= width("lna_bias_main", r"XMP1\w*") / width("lna_bias_main", "XMP0")
     main = replica * width("lna_gm", r"XM1P\d+") / width("lna_bias_main", "XM1R")
     tap = replica * width("lna_bias_aux", "XMNA") / width("lna_bias_main", "XM1R")
     aux_replica = tap * width("lna_bias_aux", "XMPA1") / width("lna_bias_aux", "XMPA0")
-    aux_density = aux_replica / width("lna_bias_aux", "XM1AR")
-    aux = aux_density * width("lna_gm", r"XM1AP\d+")
+    aux = aux_replica * width("lna_gm", r"XM1AP\d+") / width("lna_bias_aux", "XM1AR")
 
     points = [
         ("M1", _group("lna_gm", r"XM1P\d+"), main),
@@ -300,6 +303,7 @@ def design_points():
         ("M1r", _group("lna_bias_main", "XM1R"), replica),
         ("PMOS mirror", _group("lna_bias_main", "XMP0"), IBIAS),
         ("M1a replica", _group("lna_bias_aux", "XM1AR"), aux_replica),
+        ("M1 tap", _group("lna_bias_aux", "XMNA"), tap),
     ]
     return points
 
@@ -315,7 +319,7 @@ def sizes(corner="tt"):
         build(corner)
 
     print(f"gmid: operating points at {corner}, |VDS| {VDS:g} V and VSB 0, table fingers {WIDTH / FINGERS:g} um")
-    head = f"{'device':<12} {'cell':<14} {'W um':>8} {'L um':>5} {'finger um':>10} {'ID':>10} {'uA/um':>8} {'VGS V':>7} {'gm/ID':>6} {'gm mS':>8} {'gm`` mA/V3':>11} {'Cgg fF':>8}"
+    head = f"{'device':<12} {'cell':<14} {'W um':>8} {'L um':>5} {'finger um':>10} {'ID':>10} {'uA/um':>8} {'VGS V':>7} {'gm/ID':>6} {'gm mS':>8} {'gm2 mA/V3':>11} {'Cgg fF':>8}"
     print(head)
     rows = []
     for name, group, current in points:

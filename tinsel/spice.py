@@ -50,7 +50,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, workdir, corner="tt", mismatch=False, seed=None, timeout=1200):
+def run(deck, workdir, corner="tt", mismatch=False, seed=None):
     """Run a deck body (no title, no models) at a corner; return the log text."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -62,7 +62,7 @@ def run(deck, workdir, corner="tt", mismatch=False, seed=None, timeout=1200):
     path = workdir / "run.sp"
     path.write_text(text)
     result = subprocess.run(
-        ["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True, timeout=timeout
+        ["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True
     )
     log = result.stdout + result.stderr
     (workdir / "run.log").write_text(log)

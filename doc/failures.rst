@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up at the typical corner, with its
+cause and the fix that now stands in the circuits.
+
+Auxiliary bought only 3 dB of IIP3
+----------------------------------
+
+With a 240 um cascode and its gate 1.035 V above VSS, the M1 drain sat at 0.40 V. The macro
+reached +14.1 dBm with the auxiliary on and +11.2 dBm with VBA on VSS, so the IIP3 gain was
+2.8 dB against the 6 dB the specification asks. Ideal-bias runs of the same core showed the
+gain rising to 9 dB once the drain sat at 0.55 V and the cascode was widened, because M1 at
+VGS 0.775 V is close to the edge of saturation and the second-order current then mixes back
+through the drain. The cascode was widened to 480 um per side and the VCAS branch now holds
+the drain near 0.5 V at tt.
+
+VCAS branch out of headroom
+---------------------------
+
+With the PMOS mirror at 6 uA/um, MP2 entered triode with VCAS near 1.03 V and its current fell
+to 84 uA, so the drain stayed at 0.46 V. The mirror now runs at 2 uA/um (48 um at L 0.5 um),
+which leaves the branch its current with about 0.1 V across MP2.
+
+Main current 15 % high
+----------------------
+
+The first replica M1r was one 1.44 um finger against M1 drawn in 2.875 um fingers. The
+narrow-width difference put 5.5 mA in each half instead of 4.8 mA. M1 is now drawn in 1.4375 um
+fingers, the replica's own finger width.
+
+Window peak above the replica's VBA
+-----------------------------------
+
+The auxiliary replica at 10 uA gave VBA = 0.261 V, while the IIP3 gain of the whole macro
+peaked near 0.275 V (the shunt feedback adds a third-order term from the second-order current,
+so the best auxiliary strength lies past the DC gm'' null). The replica current was raised to
+15 uA with a 10:3 PMOS mirror.
+
+Main gm'' spread over mismatch
+------------------------------
+
+The residue bench showed the main gm'' spread from -580 to -343 mS/V2 over 20 mismatch
+samples at tt, because VBM sits where gm'' is steep and the replica was a single 1.44 um finger.
+The replica now has four fingers at 400 uA, which narrowed the spread to -504 to -381 mS/V2.
+
+Enable pin shorted to its buffer
+--------------------------------
+
+The macro named the buffered enable net `en` beside its port `EN`. SPICE names are not case
+sensitive, so the buffer's output drove its own input and latched high: with EN driven low the
+macro stayed on at 11.5 mA. The internal nets are now `enable`, `enable_b`, `pre` and `pre_b`.
+
+Gain peak at 968 MHz
+--------------------
+
+The 2 pF tuning capacitor left the tank resonant at 968 MHz with the 480 um cascode, which cost
+S11 at the 850 MHz edge. The capacitor is now 2.36 pF, which puts the peak at 903 MHz at tt.
+
+Noise figure at ff_hot
+----------------------
+
+With Rf at 293 ohm the noise figure was 4.44 dB at tt and 5.15 dB at ff_hot, where the gain is
+lower and the devices are hot. Rf makes a third of the amplifier's own noise, so Rf was raised
+to 400 ohm, which gave 3.91 dB at tt and 4.55 dB at ff_hot, with 16.6 dB of gain and the IIP3
+gain over the grounded auxiliary at 7.2 dB.
+
+Reference leg counted in the sleep current
+------------------------------------------
+
+The bench's IBIAS source first mirrored an ideal 100 uA through a PMOS diode on VDD, so the
+diode's own 100 uA flowed from VDD whether the macro was awake or asleep, and the sleep bench
+read about 100 uA of leakage that the macro does not draw. The diode now sits on a supply of
+its own, so only the output PMOS, which is the source the SoC provides, draws from VDD and
+stops at its compliance while EN is low.
+
+Noise figure at ss_hot
+----------------------
+
+The first run of every corner gave 5.02 dB of noise figure at ss_hot with Rf at 400 ohm.
+The noise breakdown of that run put two thirds of the amplifier's own noise in M1, a quarter
+in Rf and 4 % in the load. The main current was also 11 % low there, because the reference
+mirrors at L 0.5 um lost current through channel-length modulation as VDD fell to 1.08 V.
+Two changes together gave 4.81 dB at ss_hot with 6.9 dB of IIP3 gain over the grounded
+auxiliary at tt: the reference mirrors were lengthened to L 1 um, and Rf was raised to
+450 ohm. A wider M1 at the same current cut the noise figure further but left at most 5.0 dB
+of IIP3 gain at tt (window sweep of that variant), because the main gm'' at its lower density
+is small and the auxiliary then buys little. Rf at 500 ohm gave 4.69 dB but left only 6.1 dB
+of IIP3 gain.
