@@ -77,13 +77,15 @@ stops at its compliance while EN is low.
 Noise figure at ss_hot
 ----------------------
 
-The first run of every corner gave 5.02 dB of noise figure at ss_hot with Rf at 400 ohm.
-The noise breakdown of that run put two thirds of the amplifier's own noise in M1, a quarter
-in Rf and 4 % in the load. The main current was also 11 % low there, because the reference
-mirrors at L 0.5 um lost current through channel-length modulation as VDD fell to 1.08 V.
-Two changes together gave 4.81 dB at ss_hot with 6.9 dB of IIP3 gain over the grounded
-auxiliary at tt: the reference mirrors were lengthened to L 1 um, and Rf was raised to
-450 ohm. A wider M1 at the same current cut the noise figure further but left at most 5.0 dB
-of IIP3 gain at tt (window sweep of that variant), because the main gm'' at its lower density
-is small and the auxiliary then buys little. Rf at 500 ohm gave 4.69 dB but left only 6.1 dB
-of IIP3 gain.
+The first whole signoff run gave 5.02 dB of noise figure at ss_hot with Rf at 400 ohm. The
+same ss_hot deck, rerun with a noise summary per device, put two thirds of the amplifier's own
+noise in M1, a quarter in Rf and 4 % in the load. The main current was also 11 % low there,
+because the reference mirrors at L 0.5 um lost current through channel-length modulation as
+VDD fell to 1.08 V. The reference mirrors were lengthened to L 1 um and Rf was raised to
+450 ohm, which gave 4.81 dB at ss_hot and 6.9 dB of IIP3 gain over the grounded auxiliary at
+tt in the whole signoff run of the fixed circuits. Two other fixes were simulated with
+`signoff sim` and dropped. A wider M1 at the same current (8 or 9 units, every corner) cut the
+noise figure at ss_hot to 4.43 or 4.21 dB, but the IIP3 gain at tt fell to 5.0 or 4.2 dB, and
+the window sweep of the 8-unit variant at tt peaked only 4.9 dB above the grounded auxiliary,
+because the main gm'' is small at the lower density and the auxiliary then buys little. Rf at
+500 ohm (tt, ss_hot and ff_cold) gave 4.69 dB but only 6.1 dB of IIP3 gain.
