@@ -33,8 +33,9 @@ First review
        bias nodes stop conducting at ss_cold.
      - serious
      - The one-shot's delay capacitor is discharged while EN is low (lna_enable), PMOS charge
-       legs from VDD feed VBM, VCAS and VBA during pre (lna_switch), and no pass switch
-       carries a bias node.
+       legs from VDD feed VBM and VCAS during pre (lna_switch), and no pass switch carries a
+       bias node. VBA has no leg, because the main gates' rise already carries it past its
+       final value through Cina and Rba.
      - Rows wake and function at every corner (wakeup bench: a cold wake and a wake after a
        60 ns sleep, shorter than the pre pulse).
    * - DR3

@@ -70,9 +70,12 @@ Reference leg counted in the sleep current
 
 The bench's IBIAS source first mirrored an ideal 100 uA through a PMOS diode on VDD, so the
 diode's own 100 uA flowed from VDD whether the macro was awake or asleep, and the sleep bench
-read about 100 uA of leakage that the macro does not draw. The diode now sits on a supply of
-its own, so only the output PMOS, which is the source the SoC provides, draws from VDD and
-stops at its compliance while EN is low.
+read about 100 uA of leakage that the macro does not draw. The diode was first moved onto a
+fixed supply of its own, which held its gate still while VDD rippled or stepped, so the
+supply and kick benches drove IBIAS harder than the SoC's generator would (-51 dB at 10 MHz
+and -36 dB of ringing at ff_cold). The diode now sits on a controlled copy of VDD, so its gate
+follows VDD and only the output PMOS draws from VDD. The supply row then reads -60 dB and the
+kick row -46 dB at their worst corners (signoff sim of supply and kick at every row corner).
 
 Noise figure at ss_hot
 ----------------------
@@ -89,3 +92,14 @@ noise figure at ss_hot to 4.43 or 4.21 dB, but the IIP3 gain at tt fell to 5.0 o
 the window sweep of the 8-unit variant at tt peaked only 4.9 dB above the grounded auxiliary,
 because the main gm'' is small at the lower density and the auxiliary then buys little. Rf at
 500 ohm (tt, ss_hot and ff_cold) gave 4.69 dB but only 6.1 dB of IIP3 gain.
+
+VBA carried past its final value during pre
+-------------------------------------------
+
+A read of the bias nodes during the wake at tt, ss_cold and ff_hot showed VBA at 0.343 V
+against its final 0.273 V at tt, with the auxiliary gates near 0.46 V. The main gates' rise
+couples through Cina into the auxiliary gates and back through Rba into VBA, and the VBA
+charge leg of lna_switch added to it, although the leg must stop before its node passes its
+final value. The leg was removed, which left VBA 16 mV past its final value and cut the wake
+at tt from 146 to 90 ns. The worst wake over the corners fell from 192 to 163 ns (signoff sim
+of the wakeup bench at every corner).

@@ -77,7 +77,7 @@ and the parts not built yet, and the run ends in SIGNOFF OPEN.
 | lna_gm | `circuits/lna_gm.spice` | Main M1 (6 units of 11.5 um, L 0.13 um) and auxiliary M1a (4 units of 36 um, L 0.25 um) per side |
 | lna_cascode | `circuits/lna_cascode.spice` | Cascode M2, 480 um per side, gates at VCAS |
 | lna_feedback | `circuits/lna_feedback.spice` | Cin, Rf with Cf, Cina from the main gate to the auxiliary gate, gate feeds Rbm and Rba |
-| lna_switch | `circuits/lna_switch.spice` | Pull-downs on VBM, VCAS, VBA and the gates while asleep, PMOS charge legs during pre |
+| lna_switch | `circuits/lna_switch.spice` | Pull-downs on VBM, VCAS, VBA and the gates while asleep, PMOS charge legs into VBM and VCAS during pre |
 | lna_core | `circuits/lna_core.spice` | The four blocks above |
 | lna_bias_main | `circuits/lna_bias_main.spice` | Reference diode, 1:12 cascoded replica of one half that makes VBM, replica branch that makes VCAS, footers on enable |
 | lna_bias_aux | `circuits/lna_bias_aux.spice` | Tap of the main density mirrored into a cascoded replica of one M1a unit, which makes VBA |
