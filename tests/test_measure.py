@@ -251,7 +251,7 @@ def cubic_tones(intercept):
     return fundamental, intermod, PIN + 10 * math.log10(fundamental / intermod)
 
 
-@pytest.mark.parametrize("options", [(), ("--start-ns", "250", "--stop-ns", "350")], ids=["default", "late"])
+@pytest.mark.parametrize("options", [(), ("--start-ns", "150", "--stop-ns", "250")], ids=["default", "early"])
 def test_twotone_post_prints_iip3_of_known_cubic(tmp_path, options):
     time = uneven_time(360e-9, 1 / (960e6 * 30), seed=22)
     write_wrdata(tmp_path / "twotone.txt", {"time": time, "vod": cubic_output(time, 2.0)})
@@ -280,7 +280,7 @@ def test_twotone_post_fails_on_truncated_file_or_no_folder(tmp_path):
 
 
 def test_dsgain_post_prints_difference_of_intercepts(tmp_path):
-    time = uneven_time(260e-9, 1 / (960e6 * 30), seed=24)
+    time = uneven_time(360e-9, 1 / (960e6 * 30), seed=24)
     write_wrdata(tmp_path / "dsgain.txt", {"time": time, "vod": cubic_output(time, 4.0), "vod_off": cubic_output(time, -4.0)})
     completed, figures = run_post("dsgain_post.py", tmp_path)
     assert completed.returncode == 0, completed.stderr
