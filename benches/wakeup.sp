@@ -8,8 +8,9 @@ tinsel-front wake-up, cold and after a short sleep, 900 MHz tone at -30 dBm
 VDD vdd 0 {vdd}
 XREF ibias vdd bench_ibias
 
-* EN low at the operating point, wake at 50 ns, sleep 60 ns from 1450 ns, wake again at 1510 ns
-VENB enb_in 0 pwl(0 {vdd} 50n {vdd} 51n 0 1450n 0 1451n {vdd} 1510n {vdd} 1511n 0)
+* EN low at the operating point, wake at 50 ns, sleep 60 ns from 1490 ns, wake again at 1550 ns
+* Each wake holds the 1000 ns limit plus the post script's 400 ns flat span, with about 40 ns to spare.
+VENB enb_in 0 pwl(0 {vdd} 50n {vdd} 51n 0 1490n 0 1491n {vdd} 1550n {vdd} 1551n 0)
 XDRV enb_in en vdd bench_endrive
 
 * antiphase source, 50 ohm a side
@@ -34,9 +35,9 @@ tran 55p 3u 0 55p
 * check that the pin itself went low for each sleep and high for each wake
 meas tran vdd_v find v(vdd) at=20n
 meas tran en_sleep1_v max v(en) from=0 to=45n
-meas tran en_wake1_v min v(en) from=60n to=1440n
-meas tran en_sleep2_v max v(en) from=1460n to=1505n
-meas tran en_wake2_v min v(en) from=1520n to=3u
+meas tran en_wake1_v min v(en) from=60n to=1480n
+meas tran en_sleep2_v max v(en) from=1500n to=1545n
+meas tran en_wake2_v min v(en) from=1560n to=3u
 
 * Write no waveform when EN missed a level, so that the post script fails
 * rather than timing edges of a pin that never slept.

@@ -15,6 +15,12 @@ def wakes(args, data):
     time = data["time"]
     enable = data[args.enable]
 
+    # refuse a record that stops short of the transient
+    if time[-1] < (args.record_ns - 1e-3) * 1e-9:
+        raise MeasureError(
+            f"the record ends at {time[-1] * 1e9:.3f} ns, before the transient's {args.record_ns:g} ns (truncated file)"
+        )
+
     # find the enable edges at half the swing
     low, high = float(enable.min()), float(enable.max())
     if not high > low:
@@ -25,23 +31,34 @@ def wakes(args, data):
     if len(rises) < 2:
         raise MeasureError(f"{len(rises)} rising edges of {args.enable} through {level:.3f} V, two wakes needed")
 
-    # settle each wake against its own final amplitude
-    periods = round(args.final_ns * 1e-9 * args.freq)
+    # settle each wake against its own flat final amplitude
     results = []
     for number, edge in enumerate(rises, 1):
         later = falls[falls > edge]
         stop = float(later[0]) if len(later) else float(time[-1])
-        if stop - edge < args.shortest_ns * 1e-9:
-            raise MeasureError(
-                f"wake {number} at {edge * 1e9:.1f} ns holds {(stop - edge) * 1e9:.1f} ns of data, "
-                f"less than {args.shortest_ns:g} ns"
+        try:
+            settling = settle(
+                time,
+                data[args.output],
+                args.freq,
+                edge,
+                stop,
+                tol_db=args.tolerance,
+                limit=args.limit_ns * 1e-9,
+                span=args.span_ns * 1e-9,
+                flat_db=args.flat_db,
+                block=args.block_ns * 1e-9,
             )
-        settling = settle(time, data[args.output], args.freq, edge, stop, args.tolerance, periods)
+        except MeasureError as error:
+            raise MeasureError(f"wake {number} at {edge * 1e9:.2f} ns: {error}") from None
         emf = abs(tone(time, data[args.emf], args.freq, settling.final_start, settling.final_stop))
         if not emf > 0:
             raise MeasureError(f"no source tone in {args.emf} during wake {number}")
         gain = 20 * math.log10(settling.final / (emf / 2))
-        print(f"wakeup: wake {number} from {edge * 1e9:.2f} ns to {stop * 1e9:.2f} ns settles in {settling.time_ns:.2f} ns")
+        print(
+            f"wakeup: wake {number} from {edge * 1e9:.2f} ns to {stop * 1e9:.2f} ns settles in {settling.time_ns:.2f} ns, "
+            f"drifts {settling.drift_db:.2g} dB from {(settling.span_start - edge) * 1e9:.1f} ns on"
+        )
         results.append((settling.time_ns, gain))
     return results
 
@@ -52,10 +69,13 @@ def main():
     parser.add_argument("--output", default="vod", help="differential output vector")
     parser.add_argument("--emf", default="vemf", help="differential source EMF vector")
     parser.add_argument("--enable", default="en", help="the macro's EN pin")
-    parser.add_argument("--freq", type=float, default=900e6)
+    parser.add_argument("--freq", type=float, default=900e6, help="tone frequency, Hz")
     parser.add_argument("--tolerance", type=float, default=0.5, help="settling band, dB")
-    parser.add_argument("--final-ns", type=float, default=20.0, help="span that sets the final amplitude")
-    parser.add_argument("--shortest-ns", type=float, default=60.0, help="least data a wake may hold")
+    parser.add_argument("--limit-ns", type=float, default=1000.0, help="wake-up limit, where the flat span begins")
+    parser.add_argument("--span-ns", type=float, default=400.0, help="least flat span after the limit")
+    parser.add_argument("--flat-db", type=float, default=0.05, help="largest drift of block means over the span")
+    parser.add_argument("--block-ns", type=float, default=20.0, help="block length, also the final amplitude's span")
+    parser.add_argument("--record-ns", type=float, default=3000.0, help="where the bench's transient stops")
     args = parser.parse_args()
 
     try:

@@ -197,19 +197,19 @@ def test_settling_of_exponential_envelope_within_one_period():
 
     # enters the band 0.5 dB below its final value at tau ln(1 / (1 - 10^(-0.5/20)))
     edge = edge_time(time, enable, 0.6)
-    measured = settling_ns(time, output, freq, edge, 1.6e-6, tol_db=0.5, final_periods=18)
+    measured = settling_ns(time, output, freq, edge, 1.6e-6, tol_db=0.5)
     expected = tau * math.log(1 / (1 - 10 ** (-0.5 / 20))) * 1e9
     assert abs(measured - expected) < 1e9 / freq, f"settling {measured:.3f} ns, expected {expected:.3f} ns"
 
 
 def test_settling_refuses_unsettled_or_absent_tone():
     freq = 900e6
-    time = uneven_time(600e-9, 1 / (freq * 25), seed=21)
-    stepped = np.where(time > 590e-9, 0.2, 0.1) * np.cos(2 * np.pi * freq * time)
+    time = uneven_time(1.6e-6, 1 / (freq * 25), seed=21)
+    stepped = np.where(time > 1590e-9, 0.2, 0.1) * np.cos(2 * np.pi * freq * time)
     with pytest.raises(MeasureError, match="never settles"):
-        settling_ns(time, stepped, freq, 50e-9, 600e-9, final_periods=18)
+        settling_ns(time, stepped, freq, 50e-9, 1.6e-6)
     with pytest.raises(MeasureError, match="final amplitude .* is zero"):
-        settling_ns(time, np.zeros_like(time), freq, 50e-9, 600e-9, final_periods=18)
+        settling_ns(time, np.zeros_like(time), freq, 50e-9, 1.6e-6)
 
 
 def test_dbm_amplitude_for_matched_load():
@@ -307,9 +307,9 @@ def wakeup_waveform(time, rises, falls, taus, gain, amplitude):
 
 
 def test_wakeup_post_prints_worse_wake_and_gains(tmp_path):
-    time = uneven_time(2.3e-6, 1 / (900e6 * 20), seed=25)
+    time = uneven_time(3e-6, 1 / (900e6 * 20), seed=25)
     taus = (120e-9, 60e-9)
-    enable, output, emf = wakeup_waveform(time, (100e-9, 1130e-9), (1100e-9,), taus, 5.0, 0.01)
+    enable, output, emf = wakeup_waveform(time, (50e-9, 1550e-9), (1490e-9,), taus, 5.0, 0.01)
     write_wrdata(tmp_path / "wakeup.txt", {"time": time, "vod": output, "vemf": emf, "en": enable})
     completed, figures = run_post("wakeup_post.py", tmp_path)
     assert completed.returncode == 0, completed.stderr
@@ -323,8 +323,8 @@ def test_wakeup_post_prints_worse_wake_and_gains(tmp_path):
 
 
 def test_wakeup_post_fails_with_one_wake(tmp_path):
-    time = uneven_time(1.2e-6, 1 / (900e6 * 20), seed=26)
-    enable, output, emf = wakeup_waveform(time, (100e-9,), (), (120e-9,), 5.0, 0.01)
+    time = uneven_time(3e-6, 1 / (900e6 * 20), seed=26)
+    enable, output, emf = wakeup_waveform(time, (50e-9,), (), (120e-9,), 5.0, 0.01)
     write_wrdata(tmp_path / "wakeup.txt", {"time": time, "vod": output, "vemf": emf, "en": enable})
     completed, figures = run_post("wakeup_post.py", tmp_path)
     assert completed.returncode != 0 and "two wakes needed" in completed.stderr, "a single wake must fail"

@@ -41,6 +41,8 @@ class Settling:
     final: float
     final_start: float
     final_stop: float
+    span_start: float
+    drift_db: float
 
 
 def read_wrdata(path, names, scale="time"):
@@ -200,42 +202,85 @@ def envelope(time, signal, freq, start, stop):
     return stamps, amplitudes
 
 
-def settle(time, signal, freq, edge, stop, tol_db=0.5, final_periods=16):
-    """Settling of a tone's envelope after an edge, against its mean over the last periods."""
+def settle(time, signal, freq, edge, stop, tol_db=0.5, limit=1e-6, span=400e-9, flat_db=0.05, block=20e-9):
+    """Settling of a tone's envelope after an edge, against a final value shown to be flat.
+
+    The final value is judged over the span from limit after the edge to stop, which must
+    hold at least span. Every period of it must lie in the band, and the means of its blocks
+    of about block may differ by at most flat_db. The final value is the mean of the last block.
+
+    The bounds come from the 0.5 dB band and the 1000 ns limit. An envelope that fails the
+    limit is still at least 5.6 % below (or 5.9 % above) its final value at the limit. If its
+    tail is exponential with time constant tau, the 20 ns blocks at the two ends of a 400 ns
+    span, whose centres lie 380 ns apart, differ by about 5.6 % times (1 - exp(-380 ns / tau)).
+    This is more than 0.05 dB for every tau up to 3.5 us, longer than the 3 us that a wake-up
+    bench may simulate. A slower tail that sits just outside the band at the limit can pass,
+    and only a longer span or a tighter bound would catch it.
+    """
+    blocking = round(block * freq)
+    if blocking < 1:
+        raise MeasureError(f"blocks of {block * 1e9:g} ns are shorter than one period at {freq / 1e6:g} MHz")
     stamps, amplitudes = envelope(time, signal, freq, edge, stop)
-    if len(amplitudes) <= final_periods:
+
+    # count the whole periods from the limit on
+    first = int(np.searchsorted(stamps - 1.0 / freq, edge + limit - WHOLE_TOLERANCE / freq))
+    held = (len(amplitudes) - first) / freq
+    if held < span * (1 - WHOLE_TOLERANCE):
         raise MeasureError(
-            f"{len(amplitudes)} periods from the edge at {edge * 1e9:.3f} ns to {stop * 1e9:.3f} ns, "
-            f"not more than the {final_periods} final periods"
+            f"{max(held, 0) * 1e9:.1f} ns of whole periods from the {limit * 1e9:g} ns limit after the edge at "
+            f"{edge * 1e9:.3f} ns to {stop * 1e9:.3f} ns, less than the {span * 1e9:g} ns flat span (record too short)"
         )
+
+    # split that span into blocks
+    count = (len(amplitudes) - first) // blocking
+    if count < 2:
+        raise MeasureError(f"the span after the limit holds {count} blocks of {blocking} periods, two needed for a drift")
+    blocks = np.array_split(np.arange(first, len(amplitudes)), count)
+    means = np.array([amplitudes[indices].mean() for indices in blocks])
 
     # take the final amplitude
     inside = (np.asarray(time) >= edge) & (np.asarray(time) <= stop)
     peak = float(np.max(np.abs(np.asarray(signal)[inside]), initial=0.0))
-    final = float(amplitudes[-final_periods:].mean())
+    final = float(means[-1])
     if final <= RESOLUTION * peak:
         raise MeasureError(f"final amplitude before {stop * 1e9:.3f} ns is zero")
 
-    # find the last period outside the band
+    # check the span against the band
     ratio = 10.0 ** (tol_db / 20.0)
     outside = (amplitudes < final / ratio) | (amplitudes > final * ratio)
-    if outside[-final_periods:].any():
+    if outside[first:].any():
+        late = stamps[first + np.flatnonzero(outside[first:])[-1]]
         raise MeasureError(
-            f"envelope never settles within {tol_db} dB of {final:.4g} before {stop * 1e9:.3f} ns"
+            f"envelope never settles within {tol_db} dB of {final:.4g}: the period ending "
+            f"{(late - edge) * 1e9:.1f} ns after the edge is outside, later than the {limit * 1e9:g} ns limit"
         )
+
+    # check the span for drift
+    drift_db = 20.0 * math.log10(means.max() / means.min())
+    span_start = float(stamps[first] - 1.0 / freq)
+    if drift_db > flat_db:
+        raise MeasureError(
+            f"envelope drifts by {drift_db:.3f} dB between {(span_start - edge) * 1e9:.1f} and "
+            f"{(stamps[-1] - edge) * 1e9:.1f} ns after the edge, more than the {flat_db:g} dB flatness bound, "
+            f"so it is not shown settled by the {limit * 1e9:g} ns limit"
+        )
+
+    # find the last period outside the band
     late = np.flatnonzero(outside)
     settled = stamps[late[-1]] if len(late) else edge
     return Settling(
         time_ns=(settled - edge) * 1e9,
         final=final,
-        final_start=float(stamps[-final_periods] - 1.0 / freq),
+        final_start=float(stamps[blocks[-1][0]] - 1.0 / freq),
         final_stop=float(stamps[-1]),
+        span_start=span_start,
+        drift_db=drift_db,
     )
 
 
-def settling_ns(time, signal, freq, edge, stop, tol_db=0.5, final_periods=16):
+def settling_ns(time, signal, freq, edge, stop, tol_db=0.5, **bounds):
     """Time from an edge until the envelope stays within tol_db of its final value, in ns."""
-    return settle(time, signal, freq, edge, stop, tol_db, final_periods).time_ns
+    return settle(time, signal, freq, edge, stop, tol_db, **bounds).time_ns
 
 
 def crossings(time, signal, level, rising=True):
