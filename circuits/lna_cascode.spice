@@ -37,9 +37,4 @@ XM2N13 outn vcas dn vss sg13_lv_nmos w=30u l=0.13u ng=12
 XM2N14 outn vcas dn vss sg13_lv_nmos w=30u l=0.13u ng=12
 XM2N15 outn vcas dn vss sg13_lv_nmos w=30u l=0.13u ng=12
 XM2N16 outn vcas dn vss sg13_lv_nmos w=30u l=0.13u ng=12
-
-* gate and output wiring
-XCG vcas vss cparasitic c=30f
-XCOP outp vss cparasitic c=25f
-XCON outn vss cparasitic c=25f
 .ends lna_cascode

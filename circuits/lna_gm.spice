@@ -28,8 +28,4 @@ XM1AN1 dn gan vss vss sg13_lv_nmos w=36u l=0.25u ng=8
 XM1AN2 dn gan vss vss sg13_lv_nmos w=36u l=0.25u ng=8
 XM1AN3 dn gan vss vss sg13_lv_nmos w=36u l=0.25u ng=8
 XM1AN4 dn gan vss vss sg13_lv_nmos w=36u l=0.25u ng=8
-
-* drain wiring to the cascodes
-XCDP dp vss cparasitic c=15f
-XCDN dn vss cparasitic c=15f
 .ends lna_gm

@@ -1,5 +1,9 @@
 * tinsel_front macro
-.include lna_core.spice
+.include circuits/lna_core.spice
+.include circuits/lna_bias_main.spice
+.include circuits/lna_bias_aux.spice
+.include circuits/lna_enable.spice
+.include circuits/lna_load.spice
 
 .subckt tinsel_front RFIP RFIN OUTP OUTN IBIAS EN VDD VSS
 XCORE RFIP RFIN OUTP OUTN vbm vcas vba VDD enable_b pre_b VSS lna_core
