@@ -4,10 +4,12 @@
 XCINP rfip gmp cap_cmim w=73u l=73u
 XCINN rfin gmn cap_cmim w=73u l=73u
 
-* shunt feedback Rf, 450 ohm (1.6 squares of 2u): its noise current sets a quarter of the noise
-* figure, which missed 5 dB at ff_hot with 293 ohm and at ss_hot with 400 ohm
-XRFP outp fbp vss rppd w=2u l=3.15u
-XRFN outn fbn vss rppd w=2u l=3.15u
+* shunt feedback Rf, 462 ohm at tt and 508 ohm at ss_hot (1.65 squares of 2u): 442 ohm left the
+* noise figure at 4.81 dB at ss_hot, and 529 ohm (ss_hot) brought it to 4.62 dB but cut the IIP3
+* gain over the grounded auxiliary to 6.1 dB at tt, because more loop gain feeds more of the
+* second-order current back to the gates
+XRFP outp fbp vss rppd w=2u l=3.3u
+XRFN outn fbn vss rppd w=2u l=3.3u
 
 * series Cf, 4 pF: blocks the output's DC level from the gate and is 44 ohm beside Rf at 900 MHz
 XCFP fbp gmp cap_cmim w=51.6u l=51.6u
@@ -18,19 +20,12 @@ XCFN fbn gmn cap_cmim w=51.6u l=51.6u
 XCAP gmp gap cap_cmim w=36.5u l=36.5u
 XCAN gmn gan cap_cmim w=36.5u l=36.5u
 
-* main gate feed Rbm, 2.4 kohm: 42 ns with the 17.5 pF on each gate, and 0.1 dB of noise beside 50 ohm
-XRBMP vbm gmp vss rppd w=1u l=9u
-XRBMN vbm gmn vss rppd w=1u l=9u
+* main gate feed Rbm, 4.8 kohm: 84 ns with the 17.5 pF on each gate. 2.4 kohm cost 0.06 dB of
+* noise figure at ss_hot
+XRBMP vbm gmp vss rppd w=1u l=18.5u
+XRBMN vbm gmn vss rppd w=1u l=18.5u
 
 * auxiliary gate feed Rba, 19 kohm: 42 ns with Cina, and a pole at 4 MHz below the 40 MHz tone spacing
 XRBAP vba gap vss rppd w=0.5u l=38u
 XRBAN vba gan vss rppd w=0.5u l=38u
-
-* gate and feedback wiring
-XCGP gmp vss cparasitic c=20f
-XCGN gmn vss cparasitic c=20f
-XCAGP gap vss cparasitic c=10f
-XCAGN gan vss cparasitic c=10f
-XCFBP fbp vss cparasitic c=10f
-XCFBN fbn vss cparasitic c=10f
 .ends lna_feedback

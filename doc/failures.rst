@@ -103,3 +103,44 @@ charge leg of lna_switch added to it, although the leg must stop before its node
 final value. The leg was removed, which left VBA 16 mV past its final value and cut the wake
 at tt from 146 to 90 ns. The worst wake over the corners fell from 192 to 163 ns (signoff sim
 of the wakeup bench at every corner).
+
+Noise figure margin at ss_hot before drawing
+--------------------------------------------
+
+The schematic's worst noise figure, 4.81 dB at ss_hot, left 0.19 dB for the drawn core, whose
+wiring adds capacitance and resistance at the input. Design runs of the noise, ac and dsgain
+benches outside signoff (one deck each at ss_hot and tt on copies of the circuits) compared
+four ways of lowering it. Seven M1 units instead of six (with M1a scaled to keep its ratio)
+gave 4.36 dB but raised the supply current at tt to 13.2 mA and cut the IIP3 gain over the
+grounded auxiliary to 3.7 dB, and a forced-VBA sweep of that variant at tt peaked at
++14.9 dBm, so the auxiliary could not win it back. Rf at 565 ohm (ss_hot, 513 ohm at tt) gave 4.59 dB
+but 5.8 dB of IIP3 gain. Rbm at 4.8 kohm instead of 2.4 kohm gave 4.75 dB alone and left the
+loop gain as it was. Rbm at 4.8 kohm with Rf at 508 ohm (ss_hot) gave 4.68 dB with 6.4 dB of
+IIP3 gain at tt, and is the circuit now. The IIP3 gain falls as the loop gain rises, because
+the feedback returns more of the second-order current to the gates, where it mixes into
+third-order products that the auxiliary does not cancel.
+
+S11 from 850 to 950 MHz at the passive corners (stretch)
+--------------------------------------------------------
+
+The input match follows the tank, because the shunt feedback reflects the load through the
+loop gain. The cap_cmim corners move the tank by about 50 MHz (peak at 848 MHz at ss_hot and
+951 MHz at ff_cold), and the slow transistors with high rppd raise the real part of the input
+impedance to 144 to 206 ohm across the band at ss_hot. The worst S11 was -7.17 dB at ss_hot
+with Rf at 442 ohm (tt), and -6.29 dB with Rf at 481 ohm and Rbm at 4.8 kohm, a step of the
+noise-figure repair above. Three attempts were made on that circuit with design runs of the ac, noise and dsgain benches.
+
+1. A 18 nH coil (Q of 10, 10.18 ohm) with a 1.49 pF tuning capacitor, which lowers the loaded
+   Q of the tank because Rf then loads a larger parallel resistance. S11 improved to -8.02 dB
+   at ss_hot and -14.2 dB at tt, with 1.0 dB more gain and a noise figure of 4.58 dB, but the
+   IIP3 gain over the grounded auxiliary at tt fell to 4.1 dB, below the specification's
+   6 dB.
+2. The same coil with Rf back at 442 ohm (tt) to lower the loop gain. S11 reached -8.88 dB at
+   ss_hot, the best of the three, but the noise figure rose to 4.71 dB and the IIP3 gain was
+   4.6 dB.
+3. A 2 kohm rppd across the two outputs to lower the tank's Q with the 12 nH coil. S11 was
+   -6.45 dB at ss_hot and the noise figure 4.69 dB, because the lower gain raises the real
+   part of the input impedance as much as the wider tank helps.
+
+Each attempt that widened the match raised the loop gain or the noise figure past a binding
+row, so the stretch row stays unmet with its figure from the signoff run.
