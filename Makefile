@@ -3,13 +3,15 @@
 PYTHON ?= python3
 JOBS ?= 2
 CONFIG = signoff/tinsel_front.toml
+# gdstk and matplotlib for the layout; the project's venv when there is one
+LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
-.PHONY: all check test tables sizes curves window residue sim typical clean
+.PHONY: all check test tables sizes curves window op residue sim typical layout extract layout-png clean
 
 all: check
 
 # the project's test command: measurement tests, then every configuration in signoff/
-check: test
+check: test extract
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done
@@ -30,9 +32,13 @@ sizes:
 curves:
 	$(PYTHON) -m tinsel.curves
 
-# IMD3 against auxiliary gate drive at fixed main bias
+# IIP3 against auxiliary gate drive at fixed main bias, five corners, replica's VBA marked
 window:
 	$(PYTHON) -m tinsel.window --jobs $(JOBS)
+
+# bias nodes and saturation margins from settled transients, five corners and ss_cold under tones
+op:
+	$(PYTHON) -m tinsel.op --jobs $(JOBS)
 
 # DC gm'' residue of main plus auxiliary on the real bias, 20 mismatch samples a corner
 residue:
@@ -46,6 +52,20 @@ sim:
 typical:
 	signoff sim $(CONFIG) ac twotone dsgain noise supply wakeup power sleep stability kick --corner tt --out build/typical
 	cat build/typical/spec/table.md
+
+# drawn core: kit PCells placed and wired by gdstk, with its wiring resistances
+layout:
+	$(LAYOUT_PYTHON) layout/lna_core.py
+
+# Magic's netlist of the drawn core, its fingers merged into the schematic's instances
+extract: layout
+	signoff extract layout/magic.toml lna_core
+	$(LAYOUT_PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice \
+		circuits/lna_gm.spice circuits/lna_cascode.spice circuits/lna_switch.spice
+
+# plot of the drawn core for the documents
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build spec
