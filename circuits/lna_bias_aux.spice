@@ -1,36 +1,47 @@
 * lna_bias_aux auxiliary gate bias
 .subckt lna_bias_aux vbm vcas vba vdd enb vss
-* tap of the main density: half a finger of M1 at VBM gives 50 uA
+* tap of the main density: half a finger of M1 at VBM, 48.5 uA at tt (make op)
 XMNA pa vbm vss vss sg13_lv_nmos w=0.72u l=0.13u ng=1
 
-* PMOS mirror 10:3 down to 15 uA, behind a header that opens while asleep
-* header 4u, 33 mV at the 65 uA of both legs
-XMHA hv enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMPA0 pa pa hv vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMPA1 x pa hv vdd sg13_lv_pmos w=3u l=0.5u ng=1
+* PMOS mirror 10:4 into w, behind a header that opens while asleep
+* header 20u, 7 mV at tt (make op)
+XMHA hv enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* 1.2 uA/um at L 1u, so that XMPA1 keeps 147 mV of margin with w at 0.78 V at ss_cold (make op).
+* The ratio sets VBA: 10:3 put it 11 mV below the window's peak at tt (make window).
+XMPA0 pa pa hv vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPA1 w pa hv vdd sg13_lv_pmos w=16u l=1u ng=4
 
-* auxiliary replica: one 36u unit of M1a (a quarter of one half) at 15 uA, 0.42 uA/um, which puts
-* VBA near 0.275 V, the peak of the window sweep at tt,
-* cascoded from VCAS so that its drain sits where M1a's does; M2ar at 7 uA/um, near the
-* cascodes' 10 uA/um, so its VGS and the drain below it match M2's
-XM2AR x vcas ra vss sg13_lv_nmos w=2u l=0.13u ng=1
+* auxiliary replica: one 36u unit of M1a, cascoded from VCAS so that its drain sits where M1a's does
+* (make op, tt: 0.500 V against 0.515 V, and 16.4 uA against 16.7 uA in each M1a unit)
 XM1AR ra vba vss vss sg13_lv_nmos w=36u l=0.25u ng=8
+* M2ar at 8 uA/um, near the cascodes' 10 uA/um, so that its VGS matches M2's
+XM2AR x vcas ra vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* level shift: VBA sits a follower's VGS below x, because the cascode holds x well above VBA
-* x carries the loop's dominant pole; the follower keeps VBA's pole near 100 MHz
-XCX x vss cap_cmim w=26u l=26u
-* follower 0.5u/0.5u and its sink, 0.3u at the main density on VBM: about 17 uA at tt, which
-* gives the follower the gm for VBA's pole
-XMS vdd x vba vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-XMSB vba vbm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Turn the replica current twice and sink it from w, so that the cascode drain x sits only one PMOS
+* VSG below VDD and w is free to sit a follower's VGS above VBA. A sink on VBA itself would have
+* only VBA across it, 0.19 V at ff_hot, which is about its saturation voltage in weak inversion.
+* PMOS 40u at L 0.5u: x at 0.61 V leaves M2ar 68 mV of margin at ss_cold (make op)
+XMPR0 x x vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XMPR1 y x vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XMNR0 y y vss vss sg13_lv_nmos w=10u l=1u ng=2
+XMNR1 w y vss vss sg13_lv_nmos w=10u l=1u ng=2
 
-* hold x low while asleep, 0.5u against the 15 uA leg while EN falls
-XMXD x enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* w carries the loop's dominant pole; 2 pF slowed the wake-up at tt by about 30 ns (wakeup bench)
+XCW w vss cap_cmim w=26u l=26u
 
-* decoupling, 0.5 pF: with the follower's 1/gm it keeps the RF on the auxiliary gate feeds off VBA
+* Level shift: a follower at L 1u in weak inversion, the least VGS of the lv devices (0.40 V at
+* ss_cold, make op), over a 40 kohm rppd tail (5 to 9 uA). A current sink in place of the tail
+* sat in triode at VBA.
+XMS vdd w vba vss sg13_lv_nmos w=10u l=1u ng=2
+XRS vba vss vss rppd w=0.5u l=77u
+
+* hold w low while asleep, so the follower stays off against the VBA pull-down
+XMWD w enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* decoupling, 0.5 pF
 XCBA vba vss cap_cmim w=18u l=18u
 
 * wiring
-XCW1 x vss cparasitic c=5f
+XCW1 w vss cparasitic c=5f
 XCW2 vba vss cparasitic c=20f
 .ends lna_bias_aux

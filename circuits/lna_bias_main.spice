@@ -1,18 +1,27 @@
 * lna_bias_main replica bias for the main gates and cascodes
 .subckt lna_bias_main ibias vbm vcas vdd en vss
-* input diode for the 100 uA reference; L 1u, because MN's drain swings with VDD and at L 0.5u
-* its channel-length modulation moved the main current by -11 % at ss_hot and +12 % at ff_hot
-XMI ibias ibias si vss sg13_lv_nmos w=16u l=1u ng=4
-* footer, 6 mV at 100 uA, and the same drop under MN keeps the mirror 1:1
+* Reference input as a self-biased cascode mirror, so that MN's drain sits where MI's does and MN
+* copies IBIAS within 2.5 % at every corner (make op: 99.0 against 98.3 uA at tt, 103.8 against
+* 101.3 uA at ff_hot). The bare 1:1 mirror it replaces, with MN's drain at the PMOS diode, gave
+* 108.6 uA at tt and 117.4 uA at ff_cold (make op on that circuit).
+* RI 1 kohm: the cascode gates sit 0.1 V above MI's gate, which shares the stack's room between MI and
+* MIC (make op, ff_hot: 68 and 85 mV of margin). The pin then sits at 0.79 V at ss_cold, and the
+* bench's reference source gives 93 uA there.
+XRI ibias ni vss rppd w=1u l=3.9u
+* MIC and MNC 128u wide in weak inversion, for the least VGS under the pin
+XMIC ni ibias di vss sg13_lv_nmos w=128u l=0.13u ng=32
+* MI and MN at L 0.13u and 16 uA/um, because the short device's higher threshold leaves room for both
+* devices of the stack under a pin that the reference source can still feed
+XMI di ni si vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMFI si en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* NMOS mirror 1:1 into the PMOS diode, so the pin stays apart from VBM
-XMN pg ibias sn vss sg13_lv_nmos w=16u l=1u ng=4
+* output side 1:1 into the PMOS diode, so the pin stays apart from VBM
+XMNC pg ibias dn vss sg13_lv_nmos w=128u l=0.13u ng=32
+XMN dn ni sn vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMFN sn en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* PMOS mirror at 1 uA/um and L 1u, near weak inversion for the least saturation voltage, and
-* long so that the legs at VBM follow the diode as VDD moves: 400 uA into the main replica and
-* a nominal 100 uA into VCAS
+* PMOS mirror at 1 uA/um and L 1u in moderate inversion, long so that the legs at VBM follow the
+* diode as VDD moves: 400 uA into the main replica and 100 uA into the VCAS branch
 XMP0 pg pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 XMP1A vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 XMP1B vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
@@ -28,14 +37,13 @@ XM1R rs vbm rf vss sg13_lv_nmos w=5.75u l=0.13u ng=4
 * footer 160u wide so that its 2 mV drop barely moves the mirrored main current
 XMFR rf en vss vss sg13_lv_nmos w=160u l=0.13u ng=32
 
-* cascode bias: diode M2c near the cascodes' 10 uA/um on 6.5 kohm asks for more than VDD allows,
-* so MP2 sits at about 0.09 V and gives 82 uA at tt, and VCAS stays about 0.1 V below VDD at every
-* corner. That keeps the M1 drain at 0.42 to 0.63 V, the highest the headroom gives, because at
-* 0.4 V the auxiliary bought only 3 dB of IIP3. Both replicas hang from the same VCAS, so their
-* drains still sit where M1's and M1a's do.
+* Cascode bias: M2c at the cascodes' 10 uA/um over M1c, a diode of M1's length in weak inversion,
+* so the M1 drain follows M1's threshold and stays below VBM by M2r's saturation voltage. The drain
+* sits at 0.52 V at tt and 0.47 V at ff_hot, with M2r 79 mV in saturation there (make op). At tt and
+* both ss corners the branch asks for more than VDD and MP2 drops into triode: VCAS then sits 8 mV
+* below VDD at ss_cold and the M1 drain at 0.42 V, as high as the 480 um cascode allows.
 XM2C vcas vcas cs vss sg13_lv_nmos w=10u l=0.13u ng=4
-XRC cs cf vss rppd w=1u l=25u
-* footer, 5 mV at 82 uA
+XM1C cs cs cf vss sg13_lv_nmos w=10u l=0.13u ng=4
 XMFC cf en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * decoupling, 2 pF each: 88 ohm at 900 MHz, so the cascode gates sit at RF ground and the RF

@@ -2,14 +2,14 @@
 
 import argparse
 import concurrent.futures
+import csv
 import math
+import pathlib
 import re
 import shlex
 import sys
 
-import numpy as np
-
-from tinsel import spice
+from tinsel import op, spice
 from tinsel.measure import MeasureError, iip3_dbm, read_wrdata
 
 ROOT = spice.ROOT
@@ -17,43 +17,48 @@ DECK = ROOT / "benches" / "window.sp"
 CSV = ROOT / "doc" / "window.csv"
 PLOT = ROOT / "doc" / "window.png"
 
-CORNERS = ("tt", "ss_cold", "ff_cold")
-VBA_ON = tuple(round(0.20 + 0.02 * step, 2) for step in range(13))
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 VBA_OFF = 0.0
 
-# VBA that lna_bias_aux gives at tt (power bench, vba_v)
-VBA_BIAS_TT = 0.273
+# coarse grid about the replica's VBA, then two refinements about the best point
+COARSE_STEP = 0.04
+COARSE_REACH = 3
+REFINE_STEPS = (0.02, 0.01)
+VBA_LEAST = 0.04
 
 F1, F2 = 880e6, 920e6
 PIN_DBM = -25.0
 START, STOP = 250e-9, 350e-9
+
+FIELDS = ("corner", "point", "vba_v", "iip3_dbm", "fund_dbv", "im3_dbv", "cpu_s", "status")
 
 
 class WindowError(RuntimeError):
     pass
 
 
-def deck_body(vba):
-    body = DECK.read_text().split("\n", 1)[1]
+def deck_body(vba, snap):
+    body = (snap / "benches" / DECK.name).read_text().split("\n", 1)[1]
     pattern = re.compile(r"^\.param vba_drive=\S+$", re.MULTILINE)
     if len(pattern.findall(body)) != 1:
         raise WindowError(f"{DECK}: no single '.param vba_drive=' line to set")
     return pattern.sub(f".param vba_drive={vba:.4f}", body)
 
 
-def simulate(corner, vba):
-    """One two-tone run; returns a result row."""
-    workdir = ROOT / "build" / "sweeps" / f"window.{corner}.vba{round(vba * 1000):03d}"
-    row = {"corner": corner, "vba_v": vba, "iip3_dbm": math.nan, "fund_dbv": math.nan, "im3_dbv": math.nan}
-    row["cpu_s"] = math.nan
+def simulate(corner, vba, folder, snap):
+    """One two-tone run with VBA forced; returns a result row."""
+    workdir = folder / f"window.{corner}.vba{round(vba * 1000):03d}"
+    row = {"corner": corner, "point": "off" if vba == VBA_OFF else "sweep", "vba_v": vba}
+    row.update(iip3_dbm=math.nan, fund_dbv=math.nan, im3_dbv=math.nan, cpu_s=math.nan, status="ok")
     try:
-        log = spice.run(deck_body(vba), workdir, corner)
+        op.link(workdir, snap)
+        log = spice.run(deck_body(vba, snap), workdir, corner)
         cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
         row["cpu_s"] = float(cpu.group(1)) if cpu else math.nan
         data = read_wrdata(workdir / "window.txt", ["vod"])
         result = iip3_dbm(data["time"], data["vod"], F1, F2, PIN_DBM, START, STOP)
     except (spice.SpiceError, MeasureError, WindowError, OSError) as error:
-        row["error"] = str(error)
+        row["status"] = "failed: " + str(error).replace(",", ";")
         return row
     row["iip3_dbm"] = result.iip3_dbm
     row["fund_dbv"] = 20 * math.log10(result.fundamental)
@@ -61,14 +66,69 @@ def simulate(corner, vba):
     return row
 
 
-def write_csv(rows, command):
-    names = ("corner", "vba_v", "iip3_dbm", "fund_dbv", "im3_dbv", "cpu_s")
-    lines = [f"# {command}", ",".join(names) + ",status"]
+def replica(corner, folder, snap):
+    """VBA that lna_bias_aux sets in the macro, from a settled transient at rest."""
+    rows = [("VBA", "v(xdut.vba)", "node"), ("IDD", "i(vdd)", "supply")]
+    _, result = op.simulate(corner, False, rows, folder / "replica", snap)
+    return result["VBA"]
+
+
+def run_points(cases, folder, snap, jobs, rows):
+    """Simulate (corner, vba) cases not yet in rows, a few at a time."""
+    done = {(row["corner"], round(row["vba_v"], 3)) for row in rows}
+    cases = [case for case in dict.fromkeys(cases) if (case[0], round(case[1], 3)) not in done]
+    if not cases:
+        return
+    print(f"window: {len(cases)} two-tone runs, {jobs} at a time")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(simulate, corner, vba, folder, snap) for corner, vba in cases]
+        for future in concurrent.futures.as_completed(futures):
+            row = future.result()
+            status = row["status"] if row["status"] != "ok" else f"IIP3 {row['iip3_dbm']:.2f} dBm"
+            print(f"window: {row['corner']} VBA {row['vba_v']:.3f} V, {status}, {row['cpu_s']:.1f} s CPU")
+            rows.append(row)
+
+
+def best(rows, corner):
+    swept = [row for row in rows if row["corner"] == corner and row["point"] == "sweep" and not math.isnan(row["iip3_dbm"])]
+    return max(swept, key=lambda row: row["iip3_dbm"]) if swept else None
+
+
+def interpolate(rows, corner, vba):
+    """IIP3 at a VBA between two swept points, or nan outside the sweep."""
+    swept = sorted(
+        (row["vba_v"], row["iip3_dbm"])
+        for row in rows
+        if row["corner"] == corner and row["point"] == "sweep" and not math.isnan(row["iip3_dbm"])
+    )
+    for (x0, y0), (x1, y1) in zip(swept, swept[1:]):
+        if x0 <= vba <= x1:
+            return y0 + (y1 - y0) * (vba - x0) / (x1 - x0)
+    return math.nan
+
+
+def read_csv():
+    if not CSV.exists():
+        raise WindowError(f"{CSV.relative_to(ROOT)} does not exist; run the sweep first")
+    lines = [line for line in CSV.read_text().splitlines() if not line.startswith("#")]
+    rows = []
+    for record in csv.DictReader(lines):
+        if record["point"] not in ("sweep", "off"):
+            continue
+        row = {"corner": record["corner"], "point": record["point"], "vba_v": float(record["vba_v"]), "status": record["status"]}
+        for name in ("iip3_dbm", "fund_dbv", "im3_dbv", "cpu_s"):
+            row[name] = float(record[name]) if record[name] else math.nan
+        rows.append(row)
+    return rows
+
+
+def write_csv(rows, command, history=()):
+    lines = [*history, f"# generated by {command}", ",".join(FIELDS)]
     for row in rows:
-        values = [row["corner"], f"{row['vba_v']:.2f}"]
-        values += ["" if math.isnan(row[name]) else f"{row[name]:.3f}" for name in names[2:-1]]
+        values = [row["corner"], row["point"], f"{row['vba_v']:.3f}"]
+        values += ["" if math.isnan(row[name]) else f"{row[name]:.3f}" for name in FIELDS[3:-2]]
         values.append("" if math.isnan(row["cpu_s"]) else f"{row['cpu_s']:.1f}")
-        values.append("failed: " + row["error"].replace(",", ";") if "error" in row else "ok")
+        values.append(row["status"])
         lines.append(",".join(values))
     CSV.write_text("\n".join(lines) + "\n")
     print(f"window: wrote {CSV.relative_to(ROOT)}")
@@ -80,18 +140,24 @@ def plot(rows, corners):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
     for corner in corners:
-        on = [row for row in rows if row["corner"] == corner and row["vba_v"] > 0]
-        off = [row for row in rows if row["corner"] == corner and row["vba_v"] == 0]
-        line = axes.plot([row["vba_v"] for row in on], [row["iip3_dbm"] for row in on], marker="o", ms=3, label=corner)
+        swept = sorted((row for row in rows if row["corner"] == corner and row["point"] == "sweep"), key=lambda row: row["vba_v"])
+        off = [row for row in rows if row["corner"] == corner and row["point"] == "off"]
+        marks = [row for row in rows if row["corner"] == corner and row["point"] == "replica"]
+        line = axes.plot([row["vba_v"] for row in swept], [row["iip3_dbm"] for row in swept], marker="o", ms=2.5, lw=1, label=corner)
+        colour = line[0].get_color()
         if off and not math.isnan(off[0]["iip3_dbm"]):
-            axes.axhline(off[0]["iip3_dbm"], color=line[0].get_color(), ls="--", lw=0.8)
-    axes.axvline(VBA_BIAS_TT, color="0.5", ls=":", lw=0.8)
+            axes.axhline(off[0]["iip3_dbm"], color=colour, ls="--", lw=0.6)
+        for mark in marks:
+            if not math.isnan(mark["iip3_dbm"]):
+                axes.plot([mark["vba_v"]], [mark["iip3_dbm"]], marker="*", ms=11, color=colour, mec="black", mew=0.6)
+            else:
+                axes.axvline(mark["vba_v"], color=colour, ls=":", lw=1)
     axes.set_xlabel("VBA (V)")
     axes.set_ylabel("IIP3 (dBm)")
-    axes.set_title("Two tones of -25 dBm at 880 and 920 MHz; dashed, auxiliary off", fontsize=9)
-    axes.legend(fontsize=8, frameon=False)
+    axes.set_title("Tones of -25 dBm at 880 and 920 MHz; star, replica's VBA; dashed, auxiliary off", fontsize=8)
+    axes.legend(fontsize=7, frameon=False)
     axes.tick_params(labelsize=8)
     figure.tight_layout()
     figure.savefig(PLOT, dpi=100)
@@ -100,47 +166,89 @@ def plot(rows, corners):
 
 
 def summarise(rows, corners):
-    print(f"{'corner':<8} {'peak VBA V':>10} {'peak IIP3 dBm':>14} {'off IIP3 dBm':>13} {'gain dB':>8}")
+    print(f"{'corner':<8} {'peak VBA':>9} {'replica VBA':>12} {'peak IIP3':>10} {'replica IIP3':>13} {'off IIP3':>9}")
     for corner in corners:
-        on = [row for row in rows if row["corner"] == corner and row["vba_v"] > 0 and not math.isnan(row["iip3_dbm"])]
-        off = [row for row in rows if row["corner"] == corner and row["vba_v"] == 0 and not math.isnan(row["iip3_dbm"])]
-        if not on or not off:
+        top = best(rows, corner)
+        off = [row for row in rows if row["corner"] == corner and row["point"] == "off"]
+        mark = [row for row in rows if row["corner"] == corner and row["point"] == "replica"]
+        if not top or not off or not mark:
             print(f"{corner:<8} incomplete")
             continue
-        best = max(on, key=lambda row: row["iip3_dbm"])
-        gain = best["iip3_dbm"] - off[0]["iip3_dbm"]
-        print(f"{corner:<8} {best['vba_v']:>10.2f} {best['iip3_dbm']:>14.2f} {off[0]['iip3_dbm']:>13.2f} {gain:>8.2f}")
+        print(
+            f"{corner:<8} {top['vba_v']:>9.3f} {mark[0]['vba_v']:>12.3f} {top['iip3_dbm']:>10.2f} "
+            f"{mark[0]['iip3_dbm']:>13.2f} {off[0]['iip3_dbm']:>9.2f}"
+        )
 
 
 def main():
     parser = argparse.ArgumentParser(description="IIP3 against auxiliary gate bias at fixed main bias")
     parser.add_argument("--corner", action="append", choices=sorted(spice.corners()), help="repeat for several")
-    parser.add_argument("--vba", type=float, action="append", help="auxiliary gate bias in V, repeat for several")
+    parser.add_argument("--vba", type=float, action="append", help="fixed grid in V instead of the adaptive one")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time, one ngspice thread each")
+    parser.add_argument("--replot", action="store_true", help="keep the swept points of doc/window.csv, add any --vba points, mark the replica anew")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "sweeps"), help="folder for the runs, given as --workdir=PATH")
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     corners = args.corner or list(CORNERS)
-    biases = args.vba or [VBA_OFF, *VBA_ON]
-    command = "python3 -m tinsel.window " + shlex.join(sys.argv[1:])
+    folder = pathlib.Path(args.workdir)
+    options = [arg for arg in sys.argv[1:] if not arg.startswith("--workdir=")]
+    command = "python3 -m tinsel.window " + shlex.join(options)
+    snap = op.snapshot(folder)
 
-    # run every point, two at a time
-    cases = [(corner, vba) for corner in corners for vba in biases]
-    print(f"window: {len(cases)} two-tone runs at {', '.join(corners)}, {args.jobs} at a time")
-    rows = []
+    # measure the replica's VBA at each corner
+    print(f"window: replica VBA at {', '.join(corners)}")
+    marks = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(simulate, corner, vba) for corner, vba in cases]
+        futures = {pool.submit(replica, corner, folder, snap): corner for corner in corners}
         for future in concurrent.futures.as_completed(futures):
-            row = future.result()
-            status = row.get("error") or f"IIP3 {row['iip3_dbm']:.2f} dBm"
-            print(f"window: {row['corner']} VBA {row['vba_v']:.2f} V, {status}, {row['cpu_s']:.1f} s CPU")
-            rows.append(row)
-    rows.sort(key=lambda row: (corners.index(row["corner"]), row["vba_v"]))
+            corner = futures[future]
+            try:
+                marks[corner] = future.result()
+            except (spice.SpiceError, op.OpError, OSError, ValueError) as error:
+                print(f"window: replica run at {corner} failed: {error}", file=sys.stderr)
+                return 1
+            print(f"window: {corner} replica VBA {marks[corner]:.3f} V")
 
-    write_csv(rows, command)
+    # sweep VBA, coarse about the replica and then finer about the best point
+    history = []
+    if args.replot:
+        comments = [line for line in CSV.read_text().splitlines() if line.startswith("#")]
+        history = [line for line in comments if line.startswith("# swept points from")]
+        history = history or [line.replace("# generated by", "# swept points from", 1) for line in comments]
+        rows = [row for row in read_csv() if row["corner"] in corners]
+        run_points([(corner, vba) for corner in corners for vba in args.vba or []], folder, snap, args.jobs, rows)
+    elif args.vba:
+        rows = []
+        run_points([(corner, vba) for corner in corners for vba in args.vba], folder, snap, args.jobs, rows)
+    else:
+        rows = []
+        cases = [(corner, VBA_OFF) for corner in corners]
+        for corner in corners:
+            centre = round(marks[corner] / 0.01) * 0.01
+            grid = [round(centre + COARSE_STEP * step, 3) for step in range(-COARSE_REACH, COARSE_REACH + 1)]
+            cases += [(corner, vba) for vba in grid if vba >= VBA_LEAST]
+        run_points(cases, folder, snap, args.jobs, rows)
+        for step in REFINE_STEPS:
+            cases = []
+            for corner in corners:
+                top = best(rows, corner)
+                if top:
+                    cases += [(corner, round(top["vba_v"] + sign * step, 3)) for sign in (-1, 1)]
+            run_points([case for case in cases if case[1] >= VBA_LEAST], folder, snap, args.jobs, rows)
+
+    # mark the replica on each curve
+    for corner in corners:
+        row = {"corner": corner, "point": "replica", "vba_v": marks[corner], "fund_dbv": math.nan, "im3_dbv": math.nan}
+        row.update(iip3_dbm=interpolate(rows, corner, marks[corner]), cpu_s=math.nan, status="replica bias; IIP3 interpolated")
+        rows.append(row)
+    order = {"off": 0, "sweep": 1, "replica": 2}
+    rows.sort(key=lambda row: (corners.index(row["corner"]), order[row["point"]], row["vba_v"]))
+
+    write_csv(rows, command, history)
     plot(rows, corners)
     summarise(rows, corners)
-    failed = [row for row in rows if "error" in row]
+    failed = [row for row in rows if row["status"].startswith("failed")]
     if failed:
         print(f"window: {len(failed)} of {len(rows)} runs failed", file=sys.stderr)
         return 1
