@@ -18,8 +18,8 @@ def main():
     parser.add_argument("--f1", type=float, default=880e6)
     parser.add_argument("--f2", type=float, default=920e6)
     parser.add_argument("--pin", type=float, default=-25.0, help="available power per tone, dBm")
-    parser.add_argument("--start-ns", type=float, default=250.0, help="window start, whole periods of f2 - f1")
-    parser.add_argument("--stop-ns", type=float, default=350.0)
+    parser.add_argument("--start-ns", type=float, default=125.0, help="window start, whole periods of f2 - f1")
+    parser.add_argument("--stop-ns", type=float, default=175.0)
     args = parser.parse_args()
 
     try:

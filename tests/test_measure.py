@@ -251,7 +251,7 @@ def cubic_tones(intercept):
     return fundamental, intermod, PIN + 10 * math.log10(fundamental / intermod)
 
 
-@pytest.mark.parametrize("options", [(), ("--start-ns", "150", "--stop-ns", "250")], ids=["default", "early"])
+@pytest.mark.parametrize("options", [(), ("--start-ns", "250", "--stop-ns", "350")], ids=["default", "late"])
 def test_twotone_post_prints_iip3_of_known_cubic(tmp_path, options):
     time = uneven_time(360e-9, 1 / (960e6 * 30), seed=22)
     write_wrdata(tmp_path / "twotone.txt", {"time": time, "vod": cubic_output(time, 2.0)})
@@ -268,7 +268,7 @@ def test_twotone_post_prints_iip3_of_known_cubic(tmp_path, options):
 
 
 def test_twotone_post_fails_on_truncated_file_or_no_folder(tmp_path):
-    time = uneven_time(200e-9, 1 / (960e6 * 30), seed=23)
+    time = uneven_time(150e-9, 1 / (960e6 * 30), seed=23)
     write_wrdata(tmp_path / "twotone.txt", {"time": time, "vod": cubic_output(time, 2.0)})
     completed, figures = run_post("twotone_post.py", tmp_path)
     assert completed.returncode != 0 and "truncated waveform" in completed.stderr, "a truncated file must fail"
