@@ -1,14 +1,16 @@
 Wiring resistance of the drawn core
 ===================================
 
-The extraction of the core is capacitance only, so two resistances that matter are worked out
+The extraction of the core is capacitance only, so the resistances that matter are worked out
 from the drawn shapes instead. The source return of M1 and M1a carries about 10.6 mA of both
 halves, and a drop on it moves the weak-inversion auxiliary current. Each input path from its
 port through Cin to the main gates adds its resistance in series with the 50 ohm source, and so
-adds noise at the place where the noise figure is made.
+adds noise at the place where the noise figure is made. Each drain strap sits in series between
+the M1 and M1a drains and the cascode sources.
 
-The layout script works both out from the geometry it has just drawn and prints them each time
-it writes the GDS. It stops with an error when either limit is passed. To print them, run::
+The layout script works all of them out from the geometry it has just drawn and prints them each
+time it writes the GDS. It stops with an error when the source return or an input path passes its
+limit. The drain straps have no limit and are printed for reference. To print them, run::
 
     make layout
 
@@ -40,6 +42,16 @@ the Via4 array that joins it to the gate track. Along the track, each segment ca
 farthest unit of that half. The stack of one unit (Via2, the Metal2 risers, the Via1 cuts on the
 gate bar and the contacts to poly) carries a sixth of the current, so it counts as a sixth.
 
+The drain straps run over the transconductor array, one high and one low in each unit, so that
+every drain stripe lands on its own strap through one Via1 and the drain nets never enter the
+gate band. Each strap is Metal2, Metal3 and Metal4 in parallel over the array, 0.3 um wide, and
+goes on in Metal3 and Metal4 alone over the cascodes of its own half. The straps change places
+at the centre line, and the two M1a groups are placed with the halves swapped, so the two
+straps are mirror images and give the same figure. The figure counts the whole drain current of
+the half from the farthest unit of that half to the first cascode, which overstates it, because
+the units and the cascodes are spread along the strap. Note that the sign-off simulations do
+not see this resistance, because the extraction is capacitance only.
+
 Results
 -------
 
@@ -56,14 +68,20 @@ rfip: Cin top plate, 0.47 squares of TopMetal1         0.0084
 rfip: Cin bottom plate, 1.04 squares of Metal5         0.0918
 rfip: Via4 onto the gate track, 640 cuts               0.0141
 rfip: gate track, Metal3 and Metal4, 5 um wide         0.0794
-rfip: unit stack, shared by 6                          0.3899
-**rfip, total**                                        **0.584**   under 1
+rfip: unit stack, shared by 6                          0.3289
+**rfip, total**                                        **0.523**   under 1
 rfin: Cin top plate, 0.47 squares of TopMetal1         0.0084
 rfin: Cin bottom plate, 0.86 squares of Metal5         0.0758
 rfin: Via4 onto the gate track, 640 cuts               0.0141
 rfin: gate track, Metal3 and Metal4, 5 um wide         0.0715
-rfin: unit stack, shared by 6                          0.4556
-**rfin, total**                                        **0.625**   under 1
+rfin: unit stack, shared by 6                          0.3946
+**rfin, total**                                        **0.564**   under 1
+dp: strap over the array, 360 squares                  10.55
+dp: strap to the first cascode, 34 squares             1.52
+**dp, total**                                          **12.1**    none
+dn: strap over the array, 360 squares                  10.55
+dn: strap to the first cascode, 34 squares             1.52
+**dn, total**                                          **12.1**    none
 =====================================================  ==========  ==========
 
 The two inputs differ because the ``gmn`` track lies one track higher in the band than ``gmp``,

@@ -170,8 +170,11 @@ class Rails:
                 self.core.rect(METAL[3], x0, y0, x1, y1)
 
 
-def draw_mos(core, rails, name, x, y, down, up, gate, dummy=False, tie_side=-1):
-    """One kit MOS: even stripes down onto the row's Metal1 rail, odd stripes and the gate up to the band."""
+def draw_mos(core, rails, name, x, y, down, up, gate, dummy=False, tie_side=-1, tap=None, lift=False):
+    """One kit MOS: even stripes down onto the row's Metal1 rail, odd stripes and the gate up to the band.
+
+    With tap set, the odd stripes land instead on a drain strap across the unit at that height, on Metal2,
+    or with lift on Metal3 through a Metal2 pad each."""
     geometry = core.geometry[name]
     core.place(name, x, y)
     height = geometry["h"]
@@ -199,6 +202,12 @@ def draw_mos(core, rails, name, x, y, down, up, gate, dummy=False, tie_side=-1):
         if dummy or index % 2 == 0:
             core.rect(METAL[1], sx0, y - 0.3, sx1, y)
             unit["sources"].append((0.3, sx1 - sx0))
+        elif tap is not None:
+            core.rect(METAL[1], centre - 0.145, y + tap - 0.175, centre + 0.145, y + tap + 0.175)
+            core.rect(VIA[1], centre - 0.095, y + tap - 0.095, centre + 0.095, y + tap + 0.095)
+            if lift:
+                core.rect(METAL[2], centre - 0.15, y + tap - 0.25, centre + 0.15, y + tap + 0.25)
+                core.rect(VIA[2], centre - 0.095, y + tap - 0.095, centre + 0.095, y + tap + 0.095)
         else:
             core.rect(METAL[1], centre - 0.145, y + height - 0.35, centre + 0.145, y + height)
             core.rect(VIA[1], centre - 0.095, y + height - 0.29, centre + 0.095, y + height - 0.1)
@@ -255,6 +264,45 @@ def vss_band(core, x0, x1, y_top, depth):
     return rail, upper
 
 
+# drain strap heights in a unit; the strap that leads straight to its own cascodes rides high
+STRAP_LOW = (0.15, 0.45)
+STRAP_HIGH = (0.95, 1.25)
+
+
+def strap_tap(side, x):
+    """Height of the strap that a unit's drains land on."""
+    outer = (side == "p") == (x < 0)
+    low, high = STRAP_HIGH if outer else STRAP_LOW
+    return (low + high) / 2
+
+
+def draw_straps(core, reach, outer):
+    """Both drain straps, changing height at the centre line so that the halves are mirror images.
+
+    dp crosses in Metal2 and dn in Metal3, each over a 0.4 um jog at x = 0. Over the cascodes only
+    Metal3 and Metal4 run on, so that less metal lies close over the output stripes."""
+    high, low = STRAP_HIGH, STRAP_LOW
+    pieces = {
+        "dp": [(2, reach["p"][0], high, 0.2), (2, -0.2, low, reach["p"][1]),
+               (3, outer["p"], high, -0.45), (3, 0.45, low, reach["p"][1])],
+        "dn": [(2, reach["n"][0], low, -0.45), (2, 0.45, high, reach["n"][1]),
+               (3, reach["n"][0], low, 0.2), (3, -0.2, high, outer["n"])],
+    }
+    for net, shapes in pieces.items():
+        for level, x0, (y0, y1), x1 in shapes:
+            core.rect(METAL[level], x0, y0, x1, y1)
+        jog = 2 if net == "dp" else 3
+        core.rect(METAL[jog], -0.2, low[0], 0.2, high[1])
+        for (_, a0, band, a1), (_, b0, _, b1) in zip(shapes[:2], shapes[2:]):
+            core.cuts(VIA[2], (max(a0, b0), band[0], min(a1, b1), band[1]), 0.19, 0.29, 0.05)
+
+        # stack Metal4 on the Metal3 away from the jogs
+        for _, x0, (y0, y1), x1 in shapes[2:]:
+            x0, x1 = (x0, min(x1, -0.45)) if x0 + x1 < 0 else (max(x0, 0.45), x1)
+            core.rect(METAL[4], x0, y0, x1, y1)
+            core.cuts(VIA[3], (x0, y0, x1, y1), 0.19, 0.29, 0.05)
+
+
 def build(library, pcells):
     core = Core(library, pcells)
     core.geometry = {name: mos_geometry(pcells[name]) for name, (kind, _) in DEVICES.items()
@@ -265,15 +313,16 @@ def build(library, pcells):
     # main band tracks, bottom up
     tracks = {}
     y = 5.6
-    for net, width in (("dp", 2.0), ("dn", 2.0), ("gmp", 5.0), ("gmn", 5.0), ("gap", 1.0), ("gan", 1.0),
-                       ("vcas", 1.5)):
+    for net, width in (("gmp", 5.0), ("gmn", 5.0), ("gap", 1.0), ("gan", 1.0), ("vcas", 1.5)):
         tracks[net] = (y, y + width)
         y += width + 0.6
     rails = Rails(core, tracks)
 
     # transconductor array: M1a at both ends around M1, every group ABBA so both halves share a centroid
+    # The right M1a group is the left one with the halves swapped, so that each drain strap ends one
+    # unit in from the far end of the array, as a mirror image of the other.
     order = ([DUMMY] + ["m1a"] * M1A_UNITS + ["m1"] * (2 * M1_UNITS) + ["m1a"] * M1A_UNITS + [DUMMY])
-    pattern_m1a = ["p", "n", "n", "p"] * (M1A_UNITS // 2)
+    pattern_m1a = ["p", "n", "n", "p"] * (M1A_UNITS // 4) + ["n", "p", "p", "n"] * (M1A_UNITS // 4)
     pattern_m1 = (["p", "n", "n", "p"] * M1_UNITS)[: 2 * M1_UNITS]
     sides = ["-"] + pattern_m1a[:M1A_UNITS] + pattern_m1 + pattern_m1a[M1A_UNITS:] + ["-"]
     widths = [core.geometry[name]["w"] for name in order]
@@ -286,7 +335,7 @@ def build(library, pcells):
             draw_mos(core, rails, name, x, 0.0, "vss", None, None, dummy=True, tie_side=-1 if index == 0 else 1)
         else:
             gate = ("gm" if name == "m1" else "ga") + side
-            draw_mos(core, rails, name, x, 0.0, "vss", "d" + side, gate)
+            draw_mos(core, rails, name, x, 0.0, "vss", None, gate, tap=strap_tap(side, x))
             if name == "m1":
                 m1_span = [min(m1_span[0], x), max(m1_span[1], x + widths[index])]
         x += widths[index] + gap
@@ -303,7 +352,7 @@ def build(library, pcells):
         xs = [start + i * (cascode_width + gap) for i in range(M2_UNITS)]
         for xc in xs:
             xl = xc if sign > 0 else -xc - cascode_width
-            draw_mos(core, rails, "m2", xl, 0.0, "out" + side, "d" + side, "vcas")
+            draw_mos(core, rails, "m2", xl, 0.0, "out" + side, None, "vcas", tap=strap_tap(side, xl), lift=True)
         outer = xs[-1] + cascode_width
         box = (sign * (start - 0.5), -3.3, sign * (outer + 0.5), -0.3)
         cascode_span[side] = (start, outer)
@@ -324,9 +373,16 @@ def build(library, pcells):
         core.rect(METAL[1], sign * (vss_right - 1.0), tap_y + 0.03, sign * outer, tap_y + 0.97)
         core.rect(METAL[1], sign * (vss_right - 1.0), -0.3, sign * vss_right, tap_y + 0.97)
 
-    # the drain tracks reach the cascodes of their own half
-    rails.extend("dp", -cascode_span["p"][1], array_right)
-    rails.extend("dn", array_left, cascode_span["n"][1])
+    # run the drain straps from the farthest unit of each half out to its cascodes
+    reach = {side: [math.inf, -math.inf] for side in ("p", "n")}
+    for unit in core.units:
+        if unit["name"] == "m2":
+            continue
+        side = unit["gate"][-1]
+        reach[side][0] = min(reach[side][0], unit["x"])
+        reach[side][1] = max(reach[side][1], unit["x"] + core.geometry[unit["name"]]["w"])
+    draw_straps(core, reach, {"p": -cascode_span["p"][1], "n": cascode_span["n"][1]})
+    core.drain_reach, core.cascode_span = reach, cascode_span
 
     # feedback capacitors above the band, mirrored: Cin at the centre line, Cf beside it, Cina outside
     cap_y = tracks["gmp"][0] + 0.6
@@ -517,7 +573,7 @@ def parallel(values):
 
 
 def wiring(core):
-    """Series resistance of the source return and of each input path, from the drawn shapes."""
+    """Series resistance of the source return, each input path and each drain strap, from the drawn shapes."""
     sheet, cut, contact = kit_resistances()
     print(f"wiring: sheet and cut resistances from {ITF}")
     rows = []
@@ -578,6 +634,20 @@ def wiring(core):
             (f"unit: Via2, Metal2 risers, {unit['vias']} Via1 and {unit['contacts']} contacts, "
              f"shared by {count}", stack / count),
         ], 1.0))
+
+    # each drain strap from its farthest transconductor unit to the first cascode, with the whole current
+    width = STRAP_HIGH[1] - STRAP_HIGH[0]
+    for side, sign in (("p", -1), ("n", 1)):
+        far, near = sorted(core.drain_reach[side], key=lambda x: sign * x)
+        inner = sign * core.cascode_span[side][0]
+        array = abs(far - near) / width
+        bridge = abs(inner - near) / width
+        rows.append(("d" + side, [
+            (f"strap over the array, {array:.0f} squares of Metal2 to Metal4 in parallel",
+             array * parallel([sheet[2], sheet[3], sheet[4]])),
+            (f"strap to the first cascode, {bridge:.0f} squares of Metal3 and Metal4 in parallel",
+             bridge * parallel([sheet[3], sheet[4]])),
+        ], None))
     return rows
 
 
@@ -588,6 +658,9 @@ def report(rows):
         print(f"wiring: {name}")
         for text, value in parts:
             print(f"wiring:   {value:7.4f} ohm  {text}")
+        if limit is None:
+            print(f"wiring:   {total:7.4f} ohm  total, no limit")
+            continue
         verdict = "under" if total < limit else "OVER"
         print(f"wiring:   {total:7.4f} ohm  total, {verdict} the {limit} ohm limit")
         worst = worst and total < limit
