@@ -144,3 +144,64 @@ noise-figure repair above. Three attempts were made on that circuit with design 
 
 Each attempt that widened the match raised the loop gain or the noise figure past a binding
 row, so the stretch row stays unmet with its figure from the signoff run.
+
+Cascoded reference with no room at ff_hot
+-----------------------------------------
+
+The first cascoded reference mirror used MI and MN of 16 um at L 1 um under a 1.5 kohm level
+resistor. At ff_hot MI had 2 mV and its cascode -51 mV of saturation margin (`make op`),
+because the model's saturation voltage at L 1 um is about 0.2 V. MI and MN are now at
+L 0.13 um, with 128 um cascodes in weak inversion and 1 kohm, which leaves 68 and 85 mV.
+
+Auxiliary current sink on VBA
+-----------------------------
+
+The first re-plan of lna_bias_aux sank the mirrored replica current straight from VBA, which
+left that device 9 mV from saturation at ff_hot, where VBA sits at 0.19 V. The sink now works
+from node w, and a weak-inversion follower over an rppd tail makes VBA from w.
+
+Window sweep across a circuit change
+------------------------------------
+
+The first five-corner window sweep read the circuits from the tree while Rf and Rbm were
+changed, so its points mixed two circuits. It was discarded, and each sweep now runs on a copy
+of the circuits and benches taken when it starts.
+
+Drain wiring of the first drawn core
+------------------------------------
+
+The first layout ran the drain nets dp and dn along the gate band beside VCAS and the gate
+tracks. Extraction put 382 and 517 fF of wiring on them, with 188 and 276 fF to VCAS and 58 and
+82 fF to the main gates, and the two halves differed. The IIP3 gain over the grounded auxiliary
+at tt fell from 7.3 dB on the schematic to 5.4 dB on the extracted core (signoff sim of the
+dsgain bench), below the specification's 6 dB. Schematic runs with 450 fF added on each drain
+lost 0.74 dB and with 280 fF on each main gate 0.25 dB. The drains were then taken out of the
+band on thin straps, which cut each drain to 159 fF and every drain-to-gate coupling under
+5 fF, and gave 6.8 dB.
+
+Drain straps of 12 ohm
+----------------------
+
+The extraction is capacitance only, so the straps' resistance was worked out from the drawn
+geometry instead: about 12 ohm from the farthest unit to the cascodes. Forced-VBA two-tone runs
+at tt on the extracted core, with a resistor between the transconductor drains and the cascode
+sources, gave an IIP3 gain over the grounded auxiliary of 6.90, 6.51, 6.03, 4.21 and 2.50 dB
+for 0, 1, 2, 6 and 12 ohm. The drain carries the second-order current into the cascode's
+1/gm, so its series resistance adds to the drain impedance that the cascode must hold low.
+The cascodes were moved beside the units whose drain they take, and the layout script now
+enforces a limit on the drain resistance.
+
+Finger-by-finger extraction too slow for CI
+-------------------------------------------
+
+Magic writes each of the core's 569 fingers as its own device. On that netlist a two-tone run
+at tt took 516 s against 150 s on the schematic, and the timed runs at ss_cold took 888 s
+(wakeup), 507 s (twotone) and 1073 s (dsgain, over the 15 minutes allowed for one run). The
+fingers are now merged back into devices of the schematic's finger counts (`make extract`),
+which keeps the schematic's instances for the mismatch draws. The merged netlist is not the
+same circuit to the model, though. In a test of one cascode half, the kit's model gave 309 fF
+of drain capacitance finger by finger, 279 fF as the schematic's 16 instances and 213 fF as
+one device with Magic's summed junction areas, so part of the model's capacitance goes with
+the number of instances rather than with the drawn geometry. On the first layout at tt the tank peaked at 885 MHz finger by finger
+and at 898 MHz merged, and the IIP3 read 15.8 and 16.9 dBm. The merged netlist is therefore
+the optimistic one of the two, and the README gives both where they were run.
