@@ -10,11 +10,12 @@ LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
 all: check
 
-# the project's test command: measurement tests, then every configuration in signoff/
+# the project's test command: measurement tests, the drawn core built and extracted, then
+# every configuration in signoff/, each run whole even when one before it fails
 check: test extract
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		signoff run $$config || exit 1; \
-	done
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # measurement tests
 test:
