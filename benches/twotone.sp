@@ -22,10 +22,15 @@ CLN outn 0 200f
 
 XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 
-.options method=gear reltol=1e-5 vntol=1n abstol=1e-13
+* Integrate with trap at a fixed 25 ps step and read IIP3 from 125 to 175 ns, which kept every
+* figure within 0.05 dB of gear at 10 ps read from 250 to 350 ns. Gear at 20 ps moved IIP3 by 0.25 dB,
+* and a step that the truncation check cuts now and then raises IM3 by 10 dB or more. IIP3 over this
+* window still sits about 0.04 dB below its settled value at tt while the gate feeds settle under
+* the tones, so the window must not start earlier (Two-tone time step and span).
+.options method=trap reltol=1e-4 vntol=1n abstol=1e-13
 .control
 save v(outp) v(outn)
-tran 10p 350n 0 10p
+tran 25p 175n 0 25p
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
