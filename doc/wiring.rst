@@ -5,14 +5,38 @@ The extraction of the core is capacitance only, so the resistances that matter a
 from the drawn shapes instead. The source return of M1 and M1a carries about 10.6 mA of both
 halves, and a drop on it moves the weak-inversion auxiliary current. Each input path from its
 port through Cin to the main gates adds its resistance in series with the 50 ohm source, and so
-adds noise at the place where the noise figure is made. Each drain strap sits in series between
-the M1 and M1a drains and the cascode sources.
+adds noise at the place where the noise figure is made. Each drain net (``dp``, ``dn``) sits in
+series between the M1 and M1a drains and the cascode sources, where it degenerates the
+transconductor and takes away the IIP3 that the auxiliary device buys, so it must stay well
+under 1 ohm.
 
 The layout script works all of them out from the geometry it has just drawn and prints them each
-time it writes the GDS. It stops with an error when the source return or an input path passes its
-limit. The drain straps have no limit and are printed for reference. To print them, run::
+time it writes the GDS. It stops with an error when any of them passes its limit. To print them,
+run::
 
     make layout
+
+Layout of the drain nets
+------------------------
+
+Every M1 and M1a unit of the array has a cascode unit of its own half directly above it, so the
+drain current flows straight up and never along the array. The drain stripes of the unit carry a
+column of Via1 cuts and rise on Metal2 fingers over the gate bar to a Metal2 plate, which runs up
+into the source stripes of the cascode. The M1 gate bar is raised 1 um above the active area so
+that each of its short drain stripes holds five Via1 cuts. The source stripes of the cascode carry
+Via1 and Metal2 along their whole length.
+
+The plates of one half are joined by a bus of Metal3 and Metal4, 1.5 um wide, that runs across the
+array above the gate bars. It carries only the difference between what a unit delivers and what
+its own cascode takes. The ``dp`` and ``dn`` buses change places at the centre line, and the array
+is ordered so that each unit has its mirror image in the other half, so the two drain nets are
+mirror images. The cascode drains are tapped below the cascode gate bar and rise to two output
+buses (1 um wide, 2 um apart) that lead out to the top head of each Rf, where the ``outp`` and
+``outn`` ports are.
+
+Each gate leaves its unit through a Metal1 pad in the gap on the outer side, passes the drain
+buses in Metal1, and changes to a Metal2 riser beside the cascode. Metal2 beside the drain plates
+couples the drain to the gate, which is why the riser starts there.
 
 Method
 ------
@@ -38,59 +62,69 @@ spread along the band.
 
 Each input path starts at the ``rfip`` (``rfin``) label, which sits on the Cin top plate, and
 is counted across that plate to its centre. The bottom plate is counted from its centre down to
-the Via4 array that joins it to the gate track. Along the track, each segment carries the current of the units beyond it, up to the
-farthest unit of that half. The stack of one unit (Via2, the Metal2 risers, the Via1 cuts on the
-gate bar and the contacts to poly) carries a sixth of the current, so it counts as a sixth.
+the Via4 array that joins it to the gate track. Along the track, each segment carries the current
+of the units beyond it, up to the farthest unit of that half. The stack of one unit (the contacts
+to poly, a third of the Metal1 bar, the Metal1 pad, the Via1 cuts, the Metal2 riser and the Via2
+cuts into the track) carries a sixth of the current, so it counts as a sixth. The unit with the
+longest stack is taken.
 
-The drain straps run over the transconductor array, one high and one low in each unit, so that
-every drain stripe lands on its own strap through one Via1 and the drain nets never enter the
-gate band. Each strap is Metal2, Metal3 and Metal4 in parallel over the array, 0.3 um wide, and
-goes on in Metal3 and Metal4 alone over the cascodes of its own half. The straps change places
-at the centre line, and the two M1a groups are placed with the halves swapped, so the two
-straps are mirror images and give the same figure. The figure counts the whole drain current of
-the half from the farthest unit of that half to the first cascode, which overstates it, because
-the units and the cascodes are spread along the strap. Note that the sign-off simulations do
-not see this resistance, because the extraction is capacitance only.
+Each drain net is a tree. Every unit feeds its plate through its own Via1 cuts, fingers and plate,
+every cascode draws from the plate through its own Via1 cuts and fingers, and the Via2 cuts and
+the bus join the plates. The cascodes draw equal shares, because their 1/gm is far above any of
+these resistances. The current is fed in two ways, by the six M1 units alone (close to the DC
+case) and by all ten units alike, and the worse figure is taken. Along a source stripe with cuts
+all along it the current leaves evenly, so a third of the finger's length is counted. The figure
+is the power dissipated in the tree divided by the square of the current of the half. It is the
+resistance that, placed as one resistor between the drains and the cascode sources, drops the
+same current-weighted voltage.
 
 Results
 -------
 
-The figures below were printed by ``make layout`` on the present layout.
+The figures below were printed by ``make layout`` on the present layout. The drain nets are
+printed for the worse of the two feeds, which is the M1 units alone.
 
 =====================================================  ==========  ==========
 Path and part                                          Ohm         Limit
 =====================================================  ==========  ==========
 vss: 100 source stripe ends, Metal1                    0.0021
-vss: Via1 to TopVia2 under the band                    0.0119
-vss: band, 4.22 squares of Metal2 to TopMetal2         0.0220
-**vss, total**                                         **0.036**   under 0.2
+vss: Via1 to TopVia2 under the band                    0.0090
+vss: band, 5.51 squares of Metal2 to TopMetal2         0.0287
+**vss, total**                                         **0.040**   under 0.2
 rfip: Cin top plate, 0.47 squares of TopMetal1         0.0084
-rfip: Cin bottom plate, 1.04 squares of Metal5         0.0918
-rfip: Via4 onto the gate track, 640 cuts               0.0141
-rfip: gate track, Metal3 and Metal4, 5 um wide         0.0794
-rfip: unit stack, shared by 6                          0.3289
-**rfip, total**                                        **0.523**   under 1
+rfip: Cin bottom plate, 0.77 squares of Metal5         0.0676
+rfip: Via4 onto the gate track, 870 cuts               0.0103
+rfip: gate track, Metal3 and Metal4, 5 um wide         0.1033
+rfip: unit stack, shared by 6                          0.5823
+**rfip, total**                                        **0.772**   under 1
 rfin: Cin top plate, 0.47 squares of TopMetal1         0.0084
-rfin: Cin bottom plate, 0.86 squares of Metal5         0.0758
-rfin: Via4 onto the gate track, 640 cuts               0.0141
-rfin: gate track, Metal3 and Metal4, 5 um wide         0.0715
-rfin: unit stack, shared by 6                          0.3946
-**rfin, total**                                        **0.564**   under 1
-dp: strap over the array, 360 squares                  10.55
-dp: strap to the first cascode, 34 squares             1.52
-**dp, total**                                          **12.1**    none
-dn: strap over the array, 360 squares                  10.55
-dn: strap to the first cascode, 34 squares             1.52
-**dn, total**                                          **12.1**    none
+rfin: Cin bottom plate, 0.63 squares of Metal5         0.0558
+rfin: Via4 onto the gate track, 870 cuts               0.0103
+rfin: gate track, Metal3 and Metal4, 5 um wide         0.1033
+rfin: unit stack, shared by 6                          0.6508
+**rfin, total**                                        **0.829**   under 1
+dp: units, Via1, Metal2 fingers and plates             0.1455
+dp: cascodes, Via1 and Metal2 on the source stripes    0.0371
+dp: Via2 between the plates and the bus                0.0248
+dp: bus, Metal3 and Metal4, 1.5 um wide                0.0682
+**dp, total**                                          **0.276**   under 0.3
+dn: units, Via1, Metal2 fingers and plates             0.1455
+dn: cascodes, Via1 and Metal2 on the source stripes    0.0371
+dn: Via2 between the plates and the bus                0.0248
+dn: bus, Metal3 and Metal4, 1.5 um wide                0.0682
+**dn, total**                                          **0.276**   under 0.3
 =====================================================  ==========  ==========
 
 The two inputs differ because the ``gmn`` track lies one track higher in the band than ``gmp``,
-so the Metal2 risers to it are longer and the path across its bottom plate is shorter. In both, the unit stack is the largest part. The gate
-contacts and the Via1 cuts on the bar are what you would add first to lower it.
+so the Metal2 risers to it are longer and the path across its bottom plate is shorter. In both,
+the unit stack is the largest part, and the 24 contacts to poly are the largest part of it.
 
 Not counted
 -----------
 
-The gate poly itself and the contacts inside the kit's devices are parts of the device, not of
-the wiring, and are left out. The Metal1 rail of the source return is not counted along its length, because its Via1
-cuts run under every unit.
+The gate poly itself and the contacts and Metal1 stripes inside the kit's devices are parts of
+the device, not of the wiring, and are left out. The Metal1 rail of the source return is not
+counted along its length, because its Via1 cuts run under every unit. The output buses are not
+counted, because they lie in series with the cascode drains, which are current sources. Note that
+the sign-off simulations do not see any of these resistances, because the extraction is
+capacitance only.

@@ -12,7 +12,7 @@ import gdstk
 DEVICES = {
     "m1": ("nmos", {"w": "11.5u", "l": "0.13u", "ng": "8"}),
     "m1a": ("nmos", {"w": "36u", "l": "0.25u", "ng": "8"}),
-    "m2": ("nmos", {"w": "30u", "l": "0.13u", "ng": "12"}),
+    "m2": ("nmos", {"w": "48u", "l": "0.13u", "ng": "8"}),
     "mdbm": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     "mdcas": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     "mdba": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
@@ -33,8 +33,20 @@ DEVICES = {
 # units per half, and the dummy at each end of the transconductor array
 M1_UNITS = 6
 M1A_UNITS = 4
-M2_UNITS = 16
 DUMMY = "m1a"
+
+# column pitch and wire widths of the array with its cascodes
+GAP = 3.0       # space between units, holding one gate riser
+RISER = 1.2     # gate riser beside each unit, Metal2
+PAD = 1.6       # Metal1 under it from the gate bar up beside the cascode
+INSET = 0.45    # drain plate kept in from the unit's edges, away from the gate risers
+RISE = 0.6      # space between the gate bar's Metal1 and the drain plate above it
+BUS = 1.5       # each drain bus, Metal3 and Metal4
+OUT_BUS = 1.0   # each output bus, kept narrow and apart to hold down the coupling between the outputs
+OUT_SPACE = 2.0
+M1_LIFT = 1.0   # M1 gate bar raised so that each drain stripe holds five Via1 cuts
+TAP = 1.3       # length of the cascode drain stripes tapped below the cascode gate bar
+JOG = 1.0       # width of the jog where two buses change places
 
 # kit layers
 ACTIV, GATPOLY, CONT, NWELL, MIM, POLYRES = (1, 0), (5, 0), (6, 0), (31, 0), (36, 0), (128, 0)
@@ -66,6 +78,7 @@ class Core:
         self.pcells = pcells
         self.vias = {}
         self.units = []
+        self.columns = []
         self.feeds = {}
 
     # draw one rectangle
@@ -163,6 +176,14 @@ class Rails:
         self.extend(net, xc - 0.3, xc + 0.3)
         return {"length": y0 - y, "width": width, "cuts": count}
 
+    # one wide Metal2 riser from y up into the net's track, with an array of cuts
+    def riser(self, net, x0, x1, y):
+        y0, y1 = self.tracks[net]
+        self.core.rect(METAL[2], x0, y, x1, y1)
+        count = self.core.cuts(VIA[2], (x0, y0, x1, y1), 0.19, 0.29, 0.06)
+        self.extend(net, x0 - 0.1, x1 + 0.1)
+        return {"length": (y0 + y1) / 2 - y, "width": x1 - x0, "cuts": count}
+
     def draw(self):
         for net, (y0, y1) in self.tracks.items():
             x0, x1 = self.reach[net]
@@ -170,11 +191,8 @@ class Rails:
                 self.core.rect(METAL[3], x0, y0, x1, y1)
 
 
-def draw_mos(core, rails, name, x, y, down, up, gate, dummy=False, tie_side=-1, tap=None, lift=False):
-    """One kit MOS: even stripes down onto the row's Metal1 rail, odd stripes and the gate up to the band.
-
-    With tap set, the odd stripes land instead on a drain strap across the unit at that height, on Metal2,
-    or with lift on Metal3 through a Metal2 pad each."""
+def draw_mos(core, rails, name, x, y, down, up, gate, dummy=False, tie_side=-1):
+    """One kit MOS: even stripes down onto the row's Metal1 rail, odd stripes and the gate up to the band."""
     geometry = core.geometry[name]
     core.place(name, x, y)
     height = geometry["h"]
@@ -202,12 +220,6 @@ def draw_mos(core, rails, name, x, y, down, up, gate, dummy=False, tie_side=-1, 
         if dummy or index % 2 == 0:
             core.rect(METAL[1], sx0, y - 0.3, sx1, y)
             unit["sources"].append((0.3, sx1 - sx0))
-        elif tap is not None:
-            core.rect(METAL[1], centre - 0.145, y + tap - 0.175, centre + 0.145, y + tap + 0.175)
-            core.rect(VIA[1], centre - 0.095, y + tap - 0.095, centre + 0.095, y + tap + 0.095)
-            if lift:
-                core.rect(METAL[2], centre - 0.15, y + tap - 0.25, centre + 0.15, y + tap + 0.25)
-                core.rect(VIA[2], centre - 0.095, y + tap - 0.095, centre + 0.095, y + tap + 0.095)
         else:
             core.rect(METAL[1], centre - 0.145, y + height - 0.35, centre + 0.145, y + height)
             core.rect(VIA[1], centre - 0.095, y + height - 0.29, centre + 0.095, y + height - 0.1)
@@ -264,43 +276,120 @@ def vss_band(core, x0, x1, y_top, depth):
     return rail, upper
 
 
-# drain strap heights in a unit; the strap that leads straight to its own cascodes rides high
-STRAP_LOW = (0.15, 0.45)
-STRAP_HIGH = (0.95, 1.25)
+def gate_bar(core, name, x, y, lift):
+    """Poly bar across the fingers of a unit, raised by lift, with three rows of contacts and Metal1 on it."""
+    geometry = core.geometry[name]
+    top = y + geometry["h"]
+    low = top + lift
+    core.rect(GATPOLY, x, low + 0.12, x + geometry["w"], low + 1.16)
+    contacts = 0
+    for finger in geometry["fingers"]:
+        fx0, fx1 = x + finger[0], x + finger[1]
+        core.rect(GATPOLY, fx0, top, fx1, low + 0.2)
+        centre = (fx0 + fx1) / 2
+        for row in (0.25, 0.59, 0.93):
+            core.rect(CONT, centre - 0.08, low + row, centre + 0.08, low + row + 0.16)
+            contacts += 1
+    core.rect(METAL[1], x, low + 0.2, x + geometry["w"], low + 1.14)
+    return low, contacts
 
 
-def strap_tap(side, x):
-    """Height of the strap that a unit's drains land on."""
-    outer = (side == "p") == (x < 0)
-    low, high = STRAP_HIGH if outer else STRAP_LOW
-    return (low + high) / 2
+def strap_stripe(core, centre, y0, y1, top):
+    """Metal1 widened along one stripe, a column of Via1 cuts and a Metal2 finger from y0 up to top."""
+    core.rect(METAL[1], centre - 0.11, y0, centre + 0.11, y1)
+    count = core.cuts(VIA[1], (centre - 0.11, y0 + 0.04, centre + 0.11, y1 - 0.04), 0.19, 0.29, 0.01)
+    core.rect(METAL[2], centre - 0.12, y0, centre + 0.12, top)
+    return count
 
 
-def draw_straps(core, reach, outer):
-    """Both drain straps, changing height at the centre line so that the halves are mirror images.
+def bus_level(pair, net, x):
+    """Track of one net of a bus pair at x: the first net runs low left of the centre line and high right of it."""
+    first, _, low, high = pair
+    return (low if x < 0 else high) if net == first else (high if x < 0 else low)
 
-    dp crosses in Metal2 and dn in Metal3, each over a 0.4 um jog at x = 0. Over the cascodes only
-    Metal3 and Metal4 run on, so that less metal lies close over the output stripes."""
-    high, low = STRAP_HIGH, STRAP_LOW
-    pieces = {
-        "dp": [(2, reach["p"][0], high, 0.2), (2, -0.2, low, reach["p"][1]),
-               (3, outer["p"], high, -0.45), (3, 0.45, low, reach["p"][1])],
-        "dn": [(2, reach["n"][0], low, -0.45), (2, 0.45, high, reach["n"][1]),
-               (3, reach["n"][0], low, 0.2), (3, -0.2, high, outer["n"])],
-    }
-    for net, shapes in pieces.items():
-        for level, x0, (y0, y1), x1 in shapes:
-            core.rect(METAL[level], x0, y0, x1, y1)
-        jog = 2 if net == "dp" else 3
-        core.rect(METAL[jog], -0.2, low[0], 0.2, high[1])
-        for (_, a0, band, a1), (_, b0, _, b1) in zip(shapes[:2], shapes[2:]):
-            core.cuts(VIA[2], (max(a0, b0), band[0], min(a1, b1), band[1]), 0.19, 0.29, 0.05)
 
-        # stack Metal4 on the Metal3 away from the jogs
-        for _, x0, (y0, y1), x1 in shapes[2:]:
-            x0, x1 = (x0, min(x1, -0.45)) if x0 + x1 < 0 else (max(x0, 0.45), x1)
-            core.rect(METAL[4], x0, y0, x1, y1)
+def draw_pair(core, pair, reach):
+    """Two Metal3 and Metal4 buses that change places at the centre line, so that they are mirror images.
+
+    The first net jogs on Metal3 and the second on Metal4, each dropping the other metal near the jog."""
+    first, second, low, high = pair
+    for net, jog, other in ((first, 3, 4), (second, 4, 3)):
+        left, right = reach[net]
+        y_left, y_right = bus_level(pair, net, -1), bus_level(pair, net, 1)
+        core.rect(METAL[jog], left, y_left[0], JOG / 2, y_left[1])
+        core.rect(METAL[jog], -JOG / 2, min(low[0], high[0]), JOG / 2, max(low[1], high[1]))
+        core.rect(METAL[jog], -JOG / 2, y_right[0], right, y_right[1])
+        for x0, x1, (y0, y1) in ((left, -JOG / 2 - 0.4, y_left), (JOG / 2 + 0.4, right, y_right)):
+            core.rect(METAL[other], x0, y0, x1, y1)
             core.cuts(VIA[3], (x0, y0, x1, y1), 0.19, 0.29, 0.05)
+
+
+def draw_column(core, rails, name, x, side, levels):
+    """One transconductor unit with the cascode unit of its own half right above it.
+
+    The unit's sources go down to the rail. Its drain stripes rise on Metal2 over the gate bar to a plate
+    that carries them straight into the cascode's source stripes and, through Via2, onto the drain bus of
+    the half. The gate leaves through a Metal1 pad and a Metal2 riser in the gap on the outer side."""
+    geometry = core.geometry[name]
+    width = geometry["w"]
+    core.place(name, x, 0.0)
+    lift = M1_LIFT if name == "m1" else 0.0
+    bar, contacts = gate_bar(core, name, x, 0.0, lift)
+    gate = ("gm" if name == "m1" else "ga") + side
+    centre = x + width / 2
+    plate = (x + INSET, bar + 1.14 + RISE, x + width - INSET, levels["cascode"])
+
+    # sources down to the rail, drains up to the plate
+    sources, drain_cuts, fingers = [], 0, []
+    for index, (sx0, sx1) in enumerate(geometry["stripes"]):
+        sx0, sx1 = x + sx0, x + sx1
+        if index % 2 == 0:
+            core.rect(METAL[1], sx0, -0.3, sx1, 0.0)
+            sources.append((0.3, sx1 - sx0))
+        else:
+            drain_cuts += strap_stripe(core, (sx0 + sx1) / 2, 0.0, bar, plate[1] + 0.3)
+            fingers.append(plate[1] - bar / 2)
+
+    # plate onto the drain bus of this half
+    core.rect(METAL[2], *plate)
+    bus = bus_level(levels["drain"], "d" + side, centre)
+    bus_cuts = core.cuts(VIA[2], (plate[0], bus[0], plate[2], bus[1]), 0.19, 0.29, 0.06)
+
+    # gate up the outer gap: Metal1 past the drain buses, then Via1 beside the cascode and a Metal2 riser
+    # The riser starts above the drain buses and plates, because Metal2 beside them couples the drain
+    # to the gate.
+    riser_x = x - GAP / 2 if centre < 0 else x + width + GAP / 2
+    pad = (riser_x - PAD / 2, bar + 0.2, riser_x + PAD / 2, levels["pad"])
+    landing = (pad[0], pad[3] - 2.5, pad[2], pad[3])
+    core.rect(METAL[1], *pad)
+    core.rect(METAL[1], min(pad[2], x), bar + 0.2, max(pad[0], x + width), bar + 1.14)
+    core.rect(METAL[2], *landing)
+    pad_cuts = core.cuts(VIA[1], landing, 0.19, 0.29, 0.06)
+    riser = rails.riser(gate, riser_x - RISER / 2, riser_x + RISER / 2, landing[1])
+    pad_squares = ((landing[1] + landing[3]) / 2 - (bar + 0.67)) / PAD
+
+    # cascode of the same half, centred over the unit
+    cascode = core.geometry["m2"]
+    cx, cy = centre - cascode["w"] / 2, levels["cascode"]
+    core.place("m2", cx, cy)
+    gate_bar(core, "m2", cx, cy, 0.0)
+    out = bus_level(levels["out"], "out" + side, centre)
+    cascode_cuts = 0
+    for index, (sx0, sx1) in enumerate(cascode["stripes"]):
+        stripe = cx + (sx0 + sx1) / 2
+        if index % 2:
+            cascode_cuts += strap_stripe(core, stripe, cy, cy + cascode["h"], cy + cascode["h"])
+            core.rect(METAL[2], stripe - 0.12, cy - 0.3, stripe + 0.12, cy)
+        else:
+            strap_stripe(core, stripe, cy + cascode["h"] - TAP, cy + cascode["h"], out[1])
+            core.cuts(VIA[2], (stripe - 0.12, out[0] + 0.04, stripe + 0.12, out[1] - 0.04), 0.19, 0.29, 0.01)
+
+    core.units.append({"name": name, "x": x, "gate": gate, "sources": sources, "contacts": contacts,
+                       "bar": width / 0.94, "pad_cuts": pad_cuts, "pad": pad_squares, "riser": riser})
+    core.columns.append({"side": side, "x": centre, "name": name, "plate": plate, "drain_cuts": drain_cuts,
+                         "fingers": fingers, "bus_cuts": bus_cuts, "bus": bus,
+                         "cascode_cuts": cascode_cuts, "cascode_stripes": (len(cascode["stripes"]) - 1) // 2,
+                         "cascode_height": cascode["h"]})
 
 
 def build(library, pcells):
@@ -308,25 +397,35 @@ def build(library, pcells):
     core.geometry = {name: mos_geometry(pcells[name]) for name, (kind, _) in DEVICES.items()
                      if kind in ("nmos", "pmos")}
     core.geometry_tap = extent(pcells["ptap"], ACTIV)[0]
-    gap = 1.0
 
-    # main band tracks, bottom up
+    # levels above the array, bottom up: drain buses, cascode row, output buses, then the gate band
+    bar_metal = max(core.geometry[name]["h"] + lift for name, lift in (("m1", M1_LIFT), ("m1a", 0.0))) + 1.14
+    drain_low = (bar_metal + 0.55, bar_metal + 0.55 + BUS)
+    drain_high = (drain_low[1] + 0.4, drain_low[1] + 0.4 + BUS)
+    cascode_y = drain_high[1] + 0.6
+    vcas_bar = (cascode_y + core.geometry["m2"]["h"] + 0.2, cascode_y + core.geometry["m2"]["h"] + 1.14)
+    out_low = (vcas_bar[1] + 0.45, vcas_bar[1] + 0.45 + OUT_BUS)
+    out_high = (out_low[1] + OUT_SPACE, out_low[1] + OUT_SPACE + OUT_BUS)
+    levels = {"drain": ("dp", "dn", drain_low, drain_high), "out": ("outn", "outp", out_low, out_high),
+              "pad": cascode_y + 3.0, "cascode": cascode_y}
+
+    # gate band tracks, bottom up
     tracks = {}
-    y = 5.6
+    y = out_high[1] + 0.6
     for net, width in (("gmp", 5.0), ("gmn", 5.0), ("gap", 1.0), ("gan", 1.0), ("vcas", 1.5)):
         tracks[net] = (y, y + width)
         y += width + 0.6
     rails = Rails(core, tracks)
 
-    # transconductor array: M1a at both ends around M1, every group ABBA so both halves share a centroid
-    # The right M1a group is the left one with the halves swapped, so that each drain strap ends one
-    # unit in from the far end of the array, as a mirror image of the other.
+    # transconductor array: M1a at both ends around M1, both halves on one centroid
+    # Every unit on one side of the centre line has its mirror image on the other side in the other half,
+    # so the drain, gate and output wiring of the halves are mirror images as well.
     order = ([DUMMY] + ["m1a"] * M1A_UNITS + ["m1"] * (2 * M1_UNITS) + ["m1a"] * M1A_UNITS + [DUMMY])
     pattern_m1a = ["p", "n", "n", "p"] * (M1A_UNITS // 4) + ["n", "p", "p", "n"] * (M1A_UNITS // 4)
-    pattern_m1 = (["p", "n", "n", "p"] * M1_UNITS)[: 2 * M1_UNITS]
+    pattern_m1 = ["p", "n", "p", "n", "n", "n", "p", "p", "p", "n", "p", "n"]
     sides = ["-"] + pattern_m1a[:M1A_UNITS] + pattern_m1 + pattern_m1a[M1A_UNITS:] + ["-"]
     widths = [core.geometry[name]["w"] for name in order]
-    total = sum(widths) + gap * (len(order) - 1)
+    total = sum(widths) + GAP * (len(order) - 1)
     x = -total / 2
     array_left, array_right = x, -x
     m1_span = [math.inf, -math.inf]
@@ -334,55 +433,32 @@ def build(library, pcells):
         if side == "-":
             draw_mos(core, rails, name, x, 0.0, "vss", None, None, dummy=True, tie_side=-1 if index == 0 else 1)
         else:
-            gate = ("gm" if name == "m1" else "ga") + side
-            draw_mos(core, rails, name, x, 0.0, "vss", None, gate, tap=strap_tap(side, x))
+            draw_column(core, rails, name, x, side, levels)
             if name == "m1":
                 m1_span = [min(m1_span[0], x), max(m1_span[1], x + widths[index])]
-        x += widths[index] + gap
+        x += widths[index] + GAP
 
     # source return
     vss_left, vss_right = array_left - 2.0, array_right + 2.0
     vss_rail, vss_upper = vss_band(core, vss_left, vss_right, -0.3, 15.0)
 
-    # cascodes beside the array, each half in one row
-    cascode_width = core.geometry["m2"]["w"]
-    cascode_span = {}
-    for side, sign in (("p", -1), ("n", 1)):
-        start = array_right + 4.0
-        xs = [start + i * (cascode_width + gap) for i in range(M2_UNITS)]
-        for xc in xs:
-            xl = xc if sign > 0 else -xc - cascode_width
-            draw_mos(core, rails, "m2", xl, 0.0, "out" + side, None, "vcas", tap=strap_tap(side, xl), lift=True)
-        outer = xs[-1] + cascode_width
-        box = (sign * (start - 0.5), -3.3, sign * (outer + 0.5), -0.3)
-        cascode_span[side] = (start, outer)
+    # drain buses across the array, each half joined from its first plate to its last
+    drain_reach = {}
+    for net in ("dp", "dn"):
+        plates = [column["plate"] for column in core.columns if "d" + column["side"] == net]
+        drain_reach[net] = (min(plate[0] for plate in plates), max(plate[2] for plate in plates))
+    draw_pair(core, levels["drain"], drain_reach)
 
-        # output rail under the cascodes, stacked to Metal5
-        core.rect(METAL[1], *box)
-        core.stack((box[0], -3.3, box[2], -0.5), 2, 5, tag="out" + side)
-        core.cuts(VIA[1], (box[0], -3.3, box[2], -0.5), 0.19, 0.29, 0.06)
-        core.port("out" + side, 5, (sign * (outer - 3.0), -3.3, sign * (outer + 0.5), -0.5))
-
-        # substrate taps above the cascodes, tied to the source return beside the array
-        tap_y = 4.2
-        xt = start
-        tap_width = core.geometry_tap
-        while xt + tap_width <= outer:
-            core.place("ptap", xt if sign > 0 else -xt - tap_width, tap_y)
-            xt += tap_width + 1.0
-        core.rect(METAL[1], sign * (vss_right - 1.0), tap_y + 0.03, sign * outer, tap_y + 0.97)
-        core.rect(METAL[1], sign * (vss_right - 1.0), -0.3, sign * vss_right, tap_y + 0.97)
-
-    # run the drain straps from the farthest unit of each half out to its cascodes
-    reach = {side: [math.inf, -math.inf] for side in ("p", "n")}
-    for unit in core.units:
-        if unit["name"] == "m2":
-            continue
-        side = unit["gate"][-1]
-        reach[side][0] = min(reach[side][0], unit["x"])
-        reach[side][1] = max(reach[side][1], unit["x"] + core.geometry[unit["name"]]["w"])
-    draw_straps(core, reach, {"p": -cascode_span["p"][1], "n": cascode_span["n"][1]})
-    core.drain_reach, core.cascode_span = reach, cascode_span
+    # cascode gate bar along the whole row, up to the vcas track at both ends
+    ends = ((array_left - GAP / 2 - RISER / 2, array_left - GAP / 2 + RISER / 2),
+            (array_right + GAP / 2 - RISER / 2, array_right + GAP / 2 + RISER / 2))
+    core.rect(METAL[1], ends[0][0], vcas_bar[0], ends[1][1], vcas_bar[1])
+    for x0, x1 in ends:
+        core.cuts(VIA[1], (x0, vcas_bar[0], x1, vcas_bar[1]), 0.19, 0.29, 0.06)
+        rails.riser("vcas", x0, x1, vcas_bar[0])
+    cascode_span = (min(column["x"] for column in core.columns) - core.geometry["m2"]["w"] / 2,
+                    max(column["x"] for column in core.columns) + core.geometry["m2"]["w"] / 2)
+    core.levels = levels
 
     # feedback capacitors above the band, mirrored: Cin at the centre line, Cf beside it, Cina outside
     cap_y = tracks["gmp"][0] + 0.6
@@ -439,15 +515,16 @@ def build(library, pcells):
     for side in ("p", "n"):
         net = "gm" + side
         y0, y1 = tracks[net]
-        box = (m1_span[0] - 0.5, y0, m1_span[1] + 0.5, y1)
+        box = (m1_span[0] - GAP - 0.1, y0, m1_span[1] + GAP + 0.1, y1)
         core.stack(box, 3, 4, tag=net)
         rails.extend(net, box[0], box[2])
 
-    # shunt feedback resistor under each output rail, its far head up to Cf on TopMetal1
+    # shunt feedback resistor under each output pad, its far head up to Cf on TopMetal1
     heads = [p.bounding_box() for p in pcells["rf"].polygons if (p.layer, p.datatype) == (8, 0)]
     head_low = min(box[1][1] for box in heads)
     head_high = max(box[1][1] for box in heads)
     body_width = max(box[1][0] for box in heads) + min(box[0][0] for box in heads)
+    rf_centres = {}
     for side, sign in (("p", -1), ("n", 1)):
         cf = caps[side]["cf"]
         centre = (cf[0] + cf[2]) / 2
@@ -457,6 +534,18 @@ def build(library, pcells):
         core.rect(METAL[1], *pad)
         core.stack((pad[0], pad[1], pad[2], origin_y - 0.6), 1, 6)
         core.rect(METAL[6], pad[0], pad[1], pad[2], cf[1])
+        rf_centres[side] = centre
+
+    # output buses over the cascodes, each out to the top head of its own Rf and the port there
+    out_pair = levels["out"]
+    draw_pair(core, out_pair, {"outp": (rf_centres["p"] - 1.5, cascode_span[1]),
+                               "outn": (cascode_span[0], rf_centres["n"] + 1.5)})
+    for side, sign in (("p", -1), ("n", 1)):
+        centre = rf_centres[side]
+        bottom = bus_level(out_pair, "out" + side, sign)[0]
+        core.stack((centre - 3.0, -3.3, centre + 3.0, -0.3), 1, 4)
+        core.stack((centre - 1.5, -0.3, centre + 1.5, bottom), 3, 4)
+        core.port("out" + side, 4, (centre - 3.0, -3.3, centre + 3.0, -0.3))
 
     # switch row at the top edge: pull-downs, gate feeds and the charge legs
     top_y = cap_y + size["cin"] + 6.0
@@ -573,7 +662,7 @@ def parallel(values):
 
 
 def wiring(core):
-    """Series resistance of the source return, each input path and each drain strap, from the drawn shapes."""
+    """Series resistance of the source return, each input path and each drain net, from the drawn shapes."""
     sheet, cut, contact = kit_resistances()
     print(f"wiring: sheet and cut resistances from {ITF}")
     rows = []
@@ -621,33 +710,71 @@ def wiring(core):
             track += (distance - previous) * per_um * (count - index) / count
             previous = distance
 
-        # one unit's own stack carries its share of the current
-        unit = units[0]
-        stack = (parallel([cut[2] / vertical["cuts"] + vertical["length"] / vertical["width"] * sheet[2]
-                           for vertical in unit["verticals"]])
-                 + cut[1] / unit["vias"] + contact / unit["contacts"])
+        # one unit's own stack carries its share of the current; the longest riser is taken
+        def stack(unit):
+            riser = unit["riser"]
+            return (contact / unit["contacts"] + (unit["bar"] / 3 + unit["pad"]) * sheet[1]
+                    + cut[1] / unit["pad_cuts"] + riser["length"] / riser["width"] * sheet[2]
+                    + cut[2] / riser["cuts"])
+        unit = max(units, key=stack)
+        riser = unit["riser"]
         rows.append(("rfi" + side, [
             (f"Cin top plate from the port label, {top_squares:.2f} squares of TopMetal1", top_squares * sheet[6]),
             (f"Cin bottom plate, {plate_squares:.2f} squares of Metal5", plate),
             (f"Via4 onto the gate track, {feed['cuts']} cuts", via4),
             (f"gate track, Metal3 and Metal4 {ty1 - ty0:.1f} um wide, to the farthest of {count} units", track),
-            (f"unit: Via2, Metal2 risers, {unit['vias']} Via1 and {unit['contacts']} contacts, "
-             f"shared by {count}", stack / count),
+            (f"unit: {unit['contacts']} contacts, a third of the bar, {unit['pad']:.1f} squares of Metal1, "
+             f"{unit['pad_cuts']} Via1, "
+             f"{riser['length'] / riser['width']:.1f} squares of Metal2 riser and {riser['cuts']} Via2, "
+             f"shared by {count}", stack(unit) / count),
         ], 1.0))
 
-    # each drain strap from its farthest transconductor unit to the first cascode, with the whole current
-    width = STRAP_HIGH[1] - STRAP_HIGH[0]
-    for side, sign in (("p", -1), ("n", 1)):
-        far, near = sorted(core.drain_reach[side], key=lambda x: sign * x)
-        inner = sign * core.cascode_span[side][0]
-        array = abs(far - near) / width
-        bridge = abs(inner - near) / width
+    # each drain net is a tree: every unit feeds its plate, every cascode draws from it, the bus joins them
+    # The cascodes draw equal shares. The units feed either the M1 units alone or every unit alike,
+    # and the worse of the two is taken. The figure is the dissipated power over the square of the current.
+    bus_per_um = parallel([sheet[3], sheet[4]]) / BUS
+    levels = core.levels["drain"]
+    jog = (max(levels[2][1], levels[3][1]) - min(levels[2][0], levels[3][0])) / JOG * sheet[3]
+    for side in ("p", "n"):
+        columns = sorted((column for column in core.columns if column["side"] == side), key=lambda c: c["x"])
+        count = len(columns)
+        mains = sum(1 for column in columns if column["name"] == "m1")
+        up, down, tap = [], [], []
+        for column in columns:
+            x0, y0, x1, y1 = column["plate"]
+            up.append(cut[1] / column["drain_cuts"]
+                      + parallel([length / 0.24 * sheet[2] for length in column["fingers"]])
+                      + (y1 - y0) / (x1 - x0) * sheet[2])
+            down.append(cut[1] / column["cascode_cuts"]
+                        + column["cascode_height"] / 3 / 0.24 * sheet[2] / column["cascode_stripes"])
+            tap.append(cut[2] / column["bus_cuts"])
+        segments = [abs(right["x"] - left["x"]) * bus_per_um + (jog if left["x"] < 0 < right["x"] else 0.0)
+                    for left, right in zip(columns, columns[1:])]
+
+        worst = None
+        for case, feed in (("M1 units only", [1.0 / mains if c["name"] == "m1" else 0.0 for c in columns]),
+                           ("every unit alike", [1.0 / count] * count)):
+            draw = 1.0 / count
+            parts = {"up": sum(f * f * r for f, r in zip(feed, up)),
+                     "down": sum(draw * draw * r for r in down),
+                     "tap": sum((f - draw) ** 2 * r for f, r in zip(feed, tap))}
+            flow, bus = 0.0, 0.0
+            for f, r in zip(feed, segments):
+                flow += f - draw
+                bus += flow * flow * r
+            parts["bus"] = bus
+            if worst is None or sum(parts.values()) > sum(worst[1].values()):
+                worst = (case, parts)
+        case, parts = worst
+        units = {name: sum(1 for c in columns if c["name"] == name) for name in ("m1", "m1a")}
         rows.append(("d" + side, [
-            (f"strap over the array, {array:.0f} squares of Metal2 to Metal4 in parallel",
-             array * parallel([sheet[2], sheet[3], sheet[4]])),
-            (f"strap to the first cascode, {bridge:.0f} squares of Metal3 and Metal4 in parallel",
-             bridge * parallel([sheet[3], sheet[4]])),
-        ], None))
+            (f"{units['m1']} M1 and {units['m1a']} M1a units: Via1 on the drain stripes, Metal2 fingers "
+             f"and plate, current into the {case}", parts["up"]),
+            (f"{count} cascodes: Via1 and Metal2 along the source stripes", parts["down"]),
+            ("Via2 between the plates and the bus", parts["tap"]),
+            (f"bus, Metal3 and Metal4 {BUS} um wide, {columns[-1]['x'] - columns[0]['x']:.0f} um "
+             f"with a jog of {jog:.2f} ohm", parts["bus"]),
+        ], 0.3))
     return rows
 
 
