@@ -6,7 +6,7 @@ CONFIG = signoff/tinsel_front.toml
 # gdstk and matplotlib for the layout; the project's venv when there is one
 LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
-.PHONY: all check test tables sizes curves window op residue sim typical layout extract layout-png clean
+.PHONY: all check test tables sizes curves window op crossings residue sim typical layout extract layout-png clean
 
 all: check
 
@@ -36,6 +36,10 @@ curves:
 # IIP3 against auxiliary gate drive at fixed main bias, five corners, replica's VBA marked
 window:
 	$(PYTHON) -m tinsel.window --jobs $(JOBS)
+
+# ac, noise and twotone on the extracted core at the crossings of the corner ranges
+crossings: extract
+	$(PYTHON) -m tinsel.crossings --jobs $(JOBS)
 
 # bias nodes and saturation margins from settled transients, five corners and ss_cold under tones
 op:
