@@ -70,9 +70,9 @@ First review
        planted fault on it would run it five times.
      - serious
      - The wakeup bench simulates 3 us at about 20 points per RF cycle and takes the final
-       gain in the same run. The planted faults aim at the power and sleep benches.
-     - CI wall time, recorded in the README. The extracted ss_cold wakeup run waits for the
-       drawn core and is on the pending list.
+       gain in the same run. The planted faults aim at the power, sleep and lvs checks. The
+       extracted core is simulated with its fingers merged into the schematic's instances.
+     - The timed extracted runs at ss_cold and the CI wall time, both in the README.
 
 Second review
 -------------
@@ -102,3 +102,112 @@ Second review
        summed to main gm'' spans 0.006 to 8.8 over the corners while the IIP3 stays above
        +8 dBm, because the feedback adds a third-order term of its own, so the DC residue is
        recorded and not gated.
+
+Review of the first circuit and of the plan for the drawn core
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The auxiliary-gate loop was clipped at 1.08 V. At ss_cold its PMOS mirror was 0.175 V out
+       of saturation and M1a ran at 6 uA a side against 56 uA at tt, so the auxiliary was off
+       at both slow corners.
+     - serious
+     - lna_bias_aux was re-planned: the cascoded replica's current is turned twice and sunk
+       from node w, and a weak-inversion follower over an rppd tail makes VBA. The worst
+       saturation margin of the loop is now 68 mV (ss_cold), and M1a runs at 50 to 89 uA a
+       side over the corners. VBA lands on the window peak within 20 mV at tt, ss_hot,
+       ff_cold and ff_hot, and 25 mV below it at ss_cold, where the peak asks for about 2.5
+       times the auxiliary current that a fixed density ratio gives. That miss costs 3.3 dB
+       of IIP3 at ss_cold, which still leaves the row with more than 15 dB of margin.
+     - Operating-point table (`make op`, doc/op.rst). Window sweep at five corners with the
+       replica's VBA marked (`make window`, on the schematic core). Row ds_gain_corners
+       (IIP3 gain over the grounded auxiliary at every corner, aim 6 dB).
+   * - R2
+     - M1's drain margin at ss_cold was 0.12 V at rest and 0.08 V under the two -25 dBm tones.
+     - moderate
+     - The VCAS branch is now M2c over a weak-inversion diode of M1's length, which lifts the
+       drain at ss_cold from 0.38 to 0.42 V. The margin is 168 mV at rest and 129 mV under the
+       tones, short of the 150 mV aimed for. A cascode of twice the width reached 165 mV
+       under the tones but cost IIP3 at ss_cold, so it was not taken.
+     - Operating-point table at ss_cold with and without tones (`make op`).
+   * - R3
+     - MN and MI of the reference mirror sat at different drain voltages, so the main current
+       was 7 % high at tt and 13 % at ff, and M2R and M2AR were in triode at ff_hot.
+     - moderate
+     - The reference is a self-biased cascode mirror, so MN copies IBIAS within 2.5 % at every
+       corner. Every replica device is saturated at every corner. MP2, the VCAS pull-up, is
+       in triode wherever VDD clips VCAS, which is intended.
+     - Row idd at tt. Operating-point table.
+   * - R4
+     - The noise figure at ss_hot was 4.81 dB on the schematic, with the drawn core still to
+       add wiring at the input.
+     - serious
+     - Rbm was raised to 4.8 kohm and Rf to 462 ohm (tt), the most that kept the IIP3 gain over
+       the grounded auxiliary above 6 dB at tt. The schematic gives 4.60 dB at ss_hot. The
+       input paths are worked out from the drawn geometry (doc/wiring.rst).
+     - Row nf at every corner on the extracted core. Wiring resistances printed by
+       `make layout`.
+   * - R5
+     - The wake-up measurement took the final amplitude from the last 20 ns with no flatness
+       check and no check of the record, so a slow tail, a late settling, a step in the final
+       window or a truncated file could pass.
+     - serious
+     - Each wake is judged against a final value shown flat (block means within 0.05 dB) over
+       at least 400 ns that start at the 1 us limit, and a record that stops short fails.
+       The kick half of the finding is not built yet.
+     - Tests of each failure class on generated cases in tests/cases (tests/test_wakeup.py),
+       with the worst-wake and worst-gain picks tested with the wakes in both orders.
+   * - R6
+     - Comments disagreed with the circuit (VBA's pole, XMSB's region, the PMOS mirror's
+       region, M1's drain at ss_cold, the replica ratio, the current per side).
+     - moderate
+     - The comments of the changed blocks give figures of a named operating-point run, and
+       XMSB no longer exists.
+     - Reading of lna_bias_main, lna_bias_aux and lna_feedback.
+   * - R7
+     - IIP3 is quoted at -25 dBm tones, above which the fifth-order term takes over.
+     - moderate
+     - Not built yet. The datasheet and the model's tone-power sweep will cover it.
+     - Datasheet and model, which are still open in signoff/pending.
+   * - R8
+     - Near 1 dB compression the cascode drains swing above the highest supply.
+     - moderate
+     - Not built yet. The datasheet will give the largest safe input power.
+     - Datasheet, still open in signoff/pending.
+   * - R9
+     - A single polynomial fitted from sweeps that move both gates together overstates the
+       auxiliary's cubic term and cannot make the window sweep.
+     - serious
+     - Not built yet. The model will have a main and an auxiliary polynomial per half.
+     - Model, still open in signoff/pending.
+   * - R10
+     - Finger-by-finger extraction could make a dsgain run approach signoff's limit per run.
+     - serious
+     - Timed runs at ss_cold on the finger-by-finger netlist took 888 s (wakeup), 507 s
+       (twotone) and 1073 s (dsgain), so the fingers are merged into the schematic's
+       instances, and the two-tone benches run at a fifth of their former CPU time.
+     - Timed runs and CI wall time in the README. Two-tone time step and span (numerics
+       study).
+   * - R11
+     - The extraction is capacitance only, so wiring resistance at the input, on the source
+       return and on the drains is not simulated.
+     - serious
+     - `make layout` works out each input path, the source return and each drain net from the
+       drawn geometry and stops when one passes its limit (1 ohm, 0.2 ohm and 0.3 ohm). The
+       drain limit comes from forced-VBA runs at tt, where 1 ohm in the drain cost 0.4 dB of
+       IIP3 gain over the grounded auxiliary.
+     - doc/wiring.rst, printed by `make layout` on every build.
+   * - R12
+     - Slow transistors with the low passive corner lower Rf, so the noise figure could miss
+       5 dB at a crossing that no locked corner reaches.
+     - serious
+     - ac, noise and twotone were run on the extracted core at eight crossings.
+     - Crossings record (doc/crossings.rst, `make crossings`).
