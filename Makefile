@@ -6,7 +6,7 @@ CONFIG = signoff/tinsel_front.toml
 # gdstk and matplotlib for the layout; the project's venv when there is one
 LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
-.PHONY: all check test tables sizes curves window op crossings residue sim typical layout extract layout-png clean
+.PHONY: all check test tables sizes curves window op crossings fingers fringe residue sim typical layout extract layout-png clean
 
 all: check
 
@@ -40,6 +40,18 @@ window:
 # ac, noise and twotone on the extracted core at the crossings of the corner ranges
 crossings: extract
 	$(PYTHON) -m tinsel.crossings --jobs $(JOBS)
+
+# the same benches on the merged and the finger-by-finger extracted core, with run times
+fingers: extract
+	$(PYTHON) -m tinsel.fingers --jobs $(JOBS)
+
+# gate-drain capacitance of one M1a unit as one device of eight fingers and as eight fingers
+fringe:
+	mkdir -p build/fringe
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\n' "$(PDK_ROOT)" > build/fringe/.spiceinit
+	sed 's#^.lib cornerMOSlv.lib#.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib#' benches/fringe.sp > build/fringe/fringe.sp
+	cd build/fringe && ngspice -b fringe.sp > fringe.log 2>&1 || { cat fringe.log; exit 1; }
+	grep -E '^(cgd|cdb)_' build/fringe/fringe.log
 
 # bias nodes and saturation margins from settled transients, five corners and ss_cold under tones
 op:

@@ -195,7 +195,10 @@ Review of the first circuit and of the plan for the drawn core
        (twotone) and 1073 s (dsgain), so the fingers are merged into the schematic's
        instances, and the two-tone benches run at a fifth of their former CPU time.
      - Timed runs and CI wall time in the README. Two-tone time step and span (numerics
-       study).
+       study). The merged and the finger-by-finger netlists compared bench by bench, with
+       their run times (`make fingers`, doc/fingers.rst): the finger-by-finger netlist misses
+       the IIP3 gain over the grounded auxiliary at tt (5.92 dB), which stays in
+       signoff/pending.
    * - R11
      - The extraction is capacitance only, so wiring resistance at the input, on the source
        return and on the drains is not simulated.
