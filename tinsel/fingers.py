@@ -76,10 +76,14 @@ def main():
 
     folder = ROOT / "build" / "fingers"
     folder.mkdir(parents=True, exist_ok=True)
-    for _, path in NETLISTS:
-        if not (ROOT / path).is_file():
-            raise RunError(f"{path} is missing; run make extract first")
-    configs = {name: write_config(folder, name, path) for name, path in NETLISTS}
+    try:
+        for _, path in NETLISTS:
+            if not (ROOT / path).is_file():
+                raise RunError(f"{path} is missing; run make extract first")
+        configs = {name: write_config(folder, name, path) for name, path in NETLISTS}
+    except RunError as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 1
 
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
