@@ -214,3 +214,12 @@ Review of the first circuit and of the plan for the drawn core
      - serious
      - ac, noise and twotone were run on the extracted core at eight crossings.
      - Crossings record (doc/crossings.rst, `make crossings`).
+   * - R13
+     - A planted fault in the Verilog-A or its fit cannot stand for the second circuit fault,
+       since a circuit slip moves the model and the transistors alike and the agreement row
+       alone cannot catch it.
+     - moderate
+     - Not built yet. The second circuit fault will be a slip in a block that the model is
+       fitted from, caught by a transistor row at tt, with the model bench run once on the
+       patched copy.
+     - The fault and its model run, still open in signoff/pending (fault_model).

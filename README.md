@@ -71,7 +71,10 @@ own aim row for the IIP3 gain over the grounded auxiliary reaches 6 dB at tt and
 only (2.2 dB at ff_hot). `signoff/pending` lists these, the parts not built yet and two
 misses off the locked corners: a noise figure of 5.13 dB at one crossing of the corner
 ranges (`doc/crossings.rst`), and an IIP3 gain over the grounded auxiliary of 5.92 dB at tt
-on the finger-by-finger extraction (`doc/fingers.rst`). The run ends in SIGNOFF OPEN.
+on the finger-by-finger extraction (`doc/fingers.rst`). It also holds two aims of the design
+review that are not reached: the auxiliary bias at ss_cold sits 25 mV below the best point
+of the window, and M1's drain margin at ss_cold under the tones is 129 mV against 150 mV.
+The run ends in SIGNOFF OPEN.
 
 ## Ports
 
