@@ -206,14 +206,15 @@ the number of instances rather than with the drawn geometry. On the first layout
 and at 898 MHz merged, and the IIP3 read 15.8 and 16.9 dBm. The merged netlist is therefore
 the optimistic one of the two, and the README gives both where they were run.
 
-The cause is in the kit's model card: the outer fringe capacitance per width of sg13_lv_nmos
-is ``cfrw = 2e-16 / ng`` (``sg13g2_moslv_parm.lib``), so one device of eight fingers carries the
-fringe of a single finger, while eight single-finger devices carry it eight times. An AC run of
-one M1a unit at 900 MHz gave 15.5 fF from drain to gate as one ng=8 device and 21.8 fF as
-eight fingers with the same junction areas; the drain-to-bulk part was 6.6 fF in both. The
-card's own note says that an extractor that gives junction areas must give the finger count
-too, so the merged netlist is the form the model expects. On the final layout the
-finger-by-finger netlist gives 5.92 dB of IIP3 gain over the grounded auxiliary at tt against
-7.05 dB merged (`make fingers`); retuning the tank so that its peak returns from 880 to 891 MHz
-(Ctune 39.1 um on a side, one signoff sim of dsgain at tt) gave 5.84 dB, so the loss comes from the added gate-drain capacitance of the transconductor
-and not from the tank. This miss stands in ``signoff/pending``.
+The cause is in the kit's model card: the outer fringe capacitance per width of sg13_lv_nmos is
+``cfrw = 2e-16 / ng`` (``sg13g2_moslv_parm.lib``), so one device of eight fingers carries the
+fringe of a single finger, while eight single-finger devices carry it eight times. An AC run
+(make fringe) of one M1a unit at 900 MHz gave 15.5 fF from drain to gate as one ng=8 device and
+21.8 fF as eight fingers with the same junction areas; the drain-to-bulk part was 6.6 fF in
+both. The card's own note says that an extractor that gives junction areas must give the finger
+count too, so the merged netlist is the form the model expects. On the final layout the finger-
+by-finger netlist gives 5.92 dB of IIP3 gain over the grounded auxiliary at tt against 7.05 dB
+merged (`make fingers`); retuning the tank so that its peak returns from 880 to 891 MHz (Ctune
+39.1 um on a side, one signoff sim of dsgain at tt) gave 5.84 dB, so the loss comes from the
+added gate-drain capacitance of the transconductor and not from the tank. This miss stands in
+``signoff/pending``.
