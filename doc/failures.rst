@@ -212,9 +212,9 @@ fringe of a single finger, while eight single-finger devices carry it eight time
 (make fringe) of one M1a unit at 900 MHz gave 15.5 fF from drain to gate as one ng=8 device and
 21.8 fF as eight fingers with the same junction areas; the drain-to-bulk part was 6.6 fF in
 both. The card's own note says that an extractor that gives junction areas must give the finger
-count too, so the merged netlist is the form the model expects. On the final layout the finger-
-by-finger netlist gives 5.92 dB of IIP3 gain over the grounded auxiliary at tt against 7.05 dB
-merged (`make fingers`); retuning the tank so that its peak returns from 880 to 891 MHz (Ctune
-39.1 um on a side, one signoff sim of dsgain at tt) gave 5.84 dB, so the loss comes from the
-added gate-drain capacitance of the transconductor and not from the tank. This miss stands in
-``signoff/pending``.
+count too, so the merged netlist is the form the model expects. On the final layout the
+finger-by-finger netlist gives 5.92 dB of IIP3 gain over the grounded auxiliary at tt against
+7.05 dB merged (`make fingers`); retuning the tank so that its peak returns from 880 to 891 MHz
+(Ctune 39.1 um on a side, one signoff sim of dsgain at tt) gave 5.84 dB, so the loss comes from
+the added gate-drain capacitance of the transconductor and not from the tank. This miss stands
+in ``signoff/pending``.
