@@ -5,6 +5,7 @@ MARK = ".. table generated"
 
 def grid(header, rows):
     """A simple rst table, columns two spaces apart."""
+    rows = [[str(cell) for cell in row] for row in rows]
     widths = [max(len(row[index]) for row in [header, *rows]) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
 
