@@ -24,6 +24,20 @@ LEAST_POINTS = 20
 
 def peak_to_peak(time, signal, start, stop):
     """Peak-to-peak of the samples from start to stop, and the least step the data resolve there."""
+    # Refuse a record that stops inside the window, because its last few nanoseconds still
+    # hold enough points and a shorter late window reads less ringing. The slack is a small
+    # fraction of the data's own step, for time written to nine digits.
+    slack = 1e-3 * float(np.median(np.diff(time)))
+    if time[0] > start + slack:
+        raise MeasureError(
+            f"data begin at {time[0] * 1e9:.3f} ns, after the window start at {start * 1e9:.3f} ns (truncated file)"
+        )
+    if time[-1] < stop - slack:
+        raise MeasureError(
+            f"data end at {time[-1] * 1e9:.3f} ns, before the window end at {stop * 1e9:.3f} ns (truncated file)"
+        )
+
+    # count the points inside
     inside = (time >= start) & (time <= stop)
     count = int(inside.sum())
     if count < LEAST_POINTS:

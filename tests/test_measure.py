@@ -16,11 +16,16 @@ sys.path.insert(0, str(ROOT))
 from tinsel.measure import (
     MeasureError,
     amplitude_to_dbm,
+    crossings,
     dbm_to_amplitude,
     edge_time,
+    envelope,
     gain_db,
+    gm3,
     iip3_dbm,
     read_wrdata,
+    residue,
+    settle,
     settling_ns,
     tone,
 )
@@ -217,6 +222,114 @@ def test_dbm_amplitude_for_matched_load():
     assert abs(dbm_to_amplitude(-25.0) - 0.0177828) < 1e-7, "-25 dBm into 50 ohm is 17.78 mV peak at the port"
     assert abs(dbm_to_amplitude(-25.0, r=100.0) - 0.0251487) < 1e-7, "-25 dBm into 100 ohm is 25.15 mV peak"
     assert abs(amplitude_to_dbm(dbm_to_amplitude(-7.3)) + 7.3) < 1e-12, "dBm to amplitude and back must agree"
+
+
+# refused input
+
+# A regular grid, so that every message names a known point: index 1250 lies at 100.000 ns.
+GRID = np.arange(20001) * 0.08e-9
+
+TIME_FUNCTIONS = {
+    "tone": ("signal", lambda time, signal, clean: tone(time, signal, 900e6, START, STOP)),
+    "iip3_dbm": ("signal", lambda time, signal, clean: iip3_dbm(time, signal, F1, F2, PIN, START, STOP)),
+    "gain_db out": ("out", lambda time, signal, clean: gain_db(time, signal, clean, 900e6, START, STOP)),
+    "gain_db ref": ("ref", lambda time, signal, clean: gain_db(time, clean, signal, 900e6, START, STOP)),
+    "envelope": ("signal", lambda time, signal, clean: envelope(time, signal, 900e6, START, STOP)),
+    "settle": ("signal", lambda time, signal, clean: settle(time, signal, 900e6, 50e-9, 1.6e-6)),
+    "settling_ns": ("signal", lambda time, signal, clean: settling_ns(time, signal, 900e6, 50e-9, 1.6e-6)),
+    "crossings": ("signal", lambda time, signal, clean: crossings(time, signal, 0.0)),
+    "edge_time": ("signal", lambda time, signal, clean: edge_time(time, signal, 0.0)),
+}
+
+TIME_DEFECTS = {
+    "signal NaN": "{name} holds NaN at 100.000 ns (index 1250)",
+    "signal infinite": "{name} holds an infinite value at 100.000 ns (index 1250)",
+    "time NaN": "time holds NaN at index 1250",
+    "duplicate time": "time has a duplicate point at 100.000 ns (indices 1250 and 1251)",
+    "unsorted time": "time is not sorted: 100.000 ns at index 1251 follows 100.080 ns",
+}
+
+
+def defective(defect, scale, signal, index):
+    """Copies of a scale and a signal with one defect at index."""
+    scale, signal = scale.copy(), signal.copy()
+    if defect == "signal NaN":
+        signal[index] = math.nan
+    elif defect == "signal infinite":
+        signal[index] = -math.inf
+    elif defect in ("time NaN", "drive NaN"):
+        scale[index] = math.nan
+    elif defect in ("duplicate time", "duplicate drive"):
+        scale[index + 1] = scale[index]
+    else:
+        scale[index], scale[index + 1] = scale[index + 1], scale[index]
+    return scale, signal
+
+
+@pytest.mark.parametrize("defect", TIME_DEFECTS)
+@pytest.mark.parametrize("function", TIME_FUNCTIONS)
+def test_time_functions_refuse_bad_samples_naming_cause(function, defect):
+    name, call = TIME_FUNCTIONS[function]
+    clean = np.cos(2 * np.pi * 900e6 * GRID)
+    time, signal = defective(defect, GRID, clean, 1250)
+    with pytest.raises(MeasureError, match=re.escape(TIME_DEFECTS[defect].format(name=name))):
+        call(time, signal, clean)
+
+
+# A DC sweep whose index 30 lies at -0.03 V, inside the fit window.
+SWEEP = np.round(np.arange(-0.06, 0.06 + 1e-9, 0.001), 6)
+
+
+def sweep_current(drive):
+    return 5e-3 + 0.05 * drive + 0.2 * drive**2 - 0.1 * drive**3
+
+
+DRIVE_FUNCTIONS = {
+    "gm3": ("current", lambda drive, current, clean: gm3(drive, current)),
+    "residue sum": ("sum_current", lambda drive, current, clean: residue(drive, current, clean)),
+    "residue main": ("main_current", lambda drive, current, clean: residue(drive, clean, current)),
+}
+
+DRIVE_DEFECTS = {
+    "signal NaN": "{name} holds NaN at -0.03 V (index 30)",
+    "drive NaN": "drive holds NaN at index 30",
+    "duplicate drive": "drive has a duplicate point at -0.03 V (indices 30 and 31)",
+    "unsorted drive": "drive is not sorted: -0.03 V at index 31 follows -0.029 V",
+}
+
+
+@pytest.mark.parametrize("defect", DRIVE_DEFECTS)
+@pytest.mark.parametrize("function", DRIVE_FUNCTIONS)
+def test_sweep_functions_refuse_bad_samples_naming_cause(function, defect):
+    name, call = DRIVE_FUNCTIONS[function]
+    clean = sweep_current(SWEEP)
+    drive, current = defective(defect, SWEEP, clean, 30)
+    with pytest.raises(MeasureError, match=re.escape(DRIVE_DEFECTS[defect].format(name=name))):
+        call(drive, current, clean)
+
+
+def test_sweep_functions_refuse_downward_sweep():
+    with pytest.raises(MeasureError, match=re.escape("drive is not sorted: 0.059 V at index 1 follows 0.06 V")):
+        gm3(SWEEP[::-1], sweep_current(SWEEP[::-1]))
+
+
+@pytest.mark.parametrize(
+    "call, message",
+    [
+        (lambda: amplitude_to_dbm(math.nan), "amplitude is NaN"),
+        (lambda: amplitude_to_dbm(math.inf), "amplitude is infinite"),
+        (lambda: dbm_to_amplitude(math.nan), "pin_dbm is NaN"),
+    ],
+    ids=["amplitude NaN", "amplitude infinite", "dBm NaN"],
+)
+def test_power_conversions_refuse_nonfinite_values(call, message):
+    with pytest.raises(MeasureError, match=message):
+        call()
+
+
+def test_unequal_vectors_still_fail_with_their_own_message():
+    with pytest.raises(MeasureError, match=re.escape("time and signal must be two equal vectors ((20001,) and (20000,))")):
+        crossings(GRID, np.zeros(20000), 0.5)
 
 
 # post scripts

@@ -115,11 +115,13 @@ def bench_file(name):
 
 def dbm_to_amplitude(pin_dbm, r=50.0):
     """Peak voltage across a matched load r for an available power; the source EMF is twice this."""
+    _refuse_nonfinite("pin_dbm", pin_dbm)
     return math.sqrt(2.0 * r * 1e-3 * 10.0 ** (pin_dbm / 10.0))
 
 
 def amplitude_to_dbm(amplitude, r=50.0):
     """Available power whose matched-load peak voltage is amplitude."""
+    _refuse_nonfinite("amplitude", amplitude)
     if not amplitude > 0:
         raise MeasureError(f"amplitude {amplitude} has no power in dBm")
     return 10.0 * math.log10(amplitude**2 / (2.0 * r) / 1e-3)
@@ -127,12 +129,14 @@ def amplitude_to_dbm(amplitude, r=50.0):
 
 def tone(time, signal, freq, start, stop):
     """Complex peak amplitude of one tone over whole periods from start to stop."""
+    time, signal = _checked("time", time, signal=signal)
     amplitudes, _ = _project(time, signal, [freq], start, stop)
     return complex(amplitudes[0])
 
 
 def iip3_dbm(time, signal, f1, f2, pin_dbm, start, stop):
     """Input intercept from the weaker fundamental and the stronger IM3 tone."""
+    time, signal = _checked("time", time, signal=signal)
     spacing = abs(f2 - f1)
     if spacing == 0 or min(f1, f2) <= 0:
         raise MeasureError(f"tones at {f1 / 1e6:g} and {f2 / 1e6:g} MHz are not two positive frequencies")
@@ -176,6 +180,7 @@ def iip3_dbm(time, signal, f1, f2, pin_dbm, start, stop):
 
 def gain_db(time, out, ref, freq, start, stop):
     """Tone gain from ref to out."""
+    time, out, ref = _checked("time", time, out=out, ref=ref)
     output, output_peak = _project(time, out, [freq], start, stop)
     reference, reference_peak = _project(time, ref, [freq], start, stop)
     if abs(reference[0]) <= RESOLUTION * reference_peak:
@@ -187,6 +192,7 @@ def gain_db(time, out, ref, freq, start, stop):
 
 def envelope(time, signal, freq, start, stop):
     """Tone amplitude over each whole period from start, stamped at the period's end."""
+    time, signal = _checked("time", time, signal=signal)
     if not freq > 0:
         raise MeasureError(f"tone frequency {freq} is not positive")
     periods = math.floor((stop - start) * freq + WHOLE_TOLERANCE)
@@ -217,6 +223,7 @@ def settle(time, signal, freq, edge, stop, tol_db=0.5, limit=1e-6, span=400e-9, 
     bench may simulate. A slower tail that sits just outside the band at the limit can pass,
     and only a longer span or a tighter bound would catch it.
     """
+    time, signal = _checked("time", time, signal=signal)
     blocking = round(block * freq)
     if blocking < 1:
         raise MeasureError(f"blocks of {block * 1e9:g} ns are shorter than one period at {freq / 1e6:g} MHz")
@@ -280,13 +287,13 @@ def settle(time, signal, freq, edge, stop, tol_db=0.5, limit=1e-6, span=400e-9, 
 
 def settling_ns(time, signal, freq, edge, stop, tol_db=0.5, **bounds):
     """Time from an edge until the envelope stays within tol_db of its final value, in ns."""
+    time, signal = _checked("time", time, signal=signal)
     return settle(time, signal, freq, edge, stop, tol_db, **bounds).time_ns
 
 
 def crossings(time, signal, level, rising=True):
     """Every crossing of a level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time, signal = _checked("time", time, signal=signal)
     before, after = signal[:-1], signal[1:]
     if rising:
         hits = np.flatnonzero((before < level) & (after >= level))
@@ -298,6 +305,7 @@ def crossings(time, signal, level, rising=True):
 
 def edge_time(time, signal, level, rising=True, after=0.0):
     """First crossing of a level after a given time."""
+    time, signal = _checked("time", time, signal=signal)
     times = crossings(time, signal, level, rising)
     times = times[times > after]
     if not len(times):
@@ -318,8 +326,7 @@ class Residue:
 
 def gm3(drive, current, half_width=0.03, degree=5):
     """Third derivative of a DC transfer at zero drive, from a polynomial fit over +-half_width."""
-    drive = np.asarray(drive, dtype=float)
-    current = np.asarray(current, dtype=float)
+    drive, current = _checked("drive", drive, current=current)
     if drive.min() > -half_width or drive.max() < half_width:
         raise MeasureError(
             f"the sweep spans {drive.min():.4g} to {drive.max():.4g} V, short of +-{half_width:.4g} V around the bias"
@@ -334,6 +341,7 @@ def gm3(drive, current, half_width=0.03, degree=5):
 
 def residue(drive, sum_current, main_current, half_width=0.03):
     """gm'' of main plus auxiliary against gm'' of the main device alone, at the bias point."""
+    drive, sum_current, main_current = _checked("drive", drive, sum_current=sum_current, main_current=main_current)
     result = Residue(gm3(drive, main_current, half_width), gm3(drive, sum_current, half_width))
 
     # a cubic part under the data's resolution leaves the ratio undefined
@@ -341,6 +349,54 @@ def residue(drive, sum_current, main_current, half_width=0.03):
     if cubic < RESOLUTION * np.max(np.abs(main_current)):
         raise MeasureError("the main device shows no gm'' at its bias, so the residue is undefined")
     return result
+
+
+def _checked(scale_name, scale, **columns):
+    """The scale and its columns as float vectors, refused unless finite and on a strictly increasing scale."""
+    scale = np.asarray(scale, dtype=float)
+    arrays = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
+    for name, values in arrays.items():
+        if scale.ndim != 1 or values.shape != scale.shape:
+            raise MeasureError(f"{scale_name} and {name} must be two equal vectors ({scale.shape} and {values.shape})")
+
+    # refuse NaN and infinite samples, the scale first
+    _refuse_nonfinite(scale_name, scale)
+    for name, values in arrays.items():
+        _refuse_nonfinite(name, values, scale_name, scale)
+
+    # refuse a scale that repeats a point or steps back
+    steps = np.diff(scale)
+    bad = np.flatnonzero(steps <= 0)
+    if len(bad):
+        index = int(bad[0]) + 1
+        if steps[bad[0]] == 0:
+            raise MeasureError(
+                f"{scale_name} has a duplicate point at {_position(scale_name, scale[index])} (indices {index - 1} and {index})"
+            )
+        raise MeasureError(
+            f"{scale_name} is not sorted: {_position(scale_name, scale[index])} at index {index} "
+            f"follows {_position(scale_name, scale[index - 1])}"
+        )
+    return (scale, *arrays.values())
+
+
+def _refuse_nonfinite(name, values, scale_name=None, scale=None):
+    values = np.asarray(values, dtype=float)
+    finite = np.isfinite(values)
+    if finite.all():
+        return
+    if values.ndim == 0:
+        raise MeasureError(f"{name} is {'NaN' if np.isnan(values) else 'infinite'}")
+    index = int(np.argmin(finite))
+    cause = "NaN" if np.isnan(values[index]) else "an infinite value"
+    where = f"at {_position(scale_name, scale[index])} (index {index})" if scale_name else f"at index {index}"
+    raise MeasureError(f"{name} holds {cause} {where}")
+
+
+def _position(scale_name, value):
+    if scale_name == "time":
+        return f"{value * 1e9:.3f} ns"
+    return f"{value:.6g} V"
 
 
 def _is_number(field):
