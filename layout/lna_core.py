@@ -10,7 +10,7 @@ import gdstk
 
 # device sizes, read off circuits/lna_gm.spice, lna_cascode.spice, lna_feedback.spice and lna_switch.spice
 DEVICES = {
-    "m1": ("nmos", {"w": "11.5u", "l": "0.13u", "ng": "8"}),
+    "m1": ("nmos", {"w": "11.48u", "l": "0.13u", "ng": "8"}),
     "m1a": ("nmos", {"w": "36u", "l": "0.25u", "ng": "8"}),
     "m2": ("nmos", {"w": "48u", "l": "0.13u", "ng": "8"}),
     "mdbm": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
@@ -52,7 +52,7 @@ JOG = 1.0       # width of the jog where two buses change places
 ACTIV, GATPOLY, CONT, NWELL, MIM, POLYRES = (1, 0), (5, 0), (6, 0), (31, 0), (36, 0), (128, 0)
 METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126, 7: 134}
 VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125, 6: 133}
-PIN = 2
+PIN, TEXT = 2, 25
 
 # via size, space and metal enclosure for each cut from metal n to n+1
 VIA_RULE = {1: (0.19, 0.29, 0.06), 2: (0.19, 0.29, 0.06), 3: (0.19, 0.29, 0.06),
@@ -126,11 +126,14 @@ class Core:
         self.cell.add(gdstk.Reference(self.pcells[name], (snap(x), snap(y)), rotation=rotation))
 
     # port label and pin shape on one metal
+    # The label goes on the text purpose as well, because the kit's KLayout LVS deck reads net names
+    # from that purpose only.
     def port(self, name, level, box):
         layer = METAL[level]
         self.rect((layer, PIN), *box)
         x0, y0, x1, y1 = box
-        self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=PIN))
+        for purpose in (PIN, TEXT):
+            self.cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=purpose))
 
 
 def extent(cell, layer):

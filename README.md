@@ -90,7 +90,7 @@ The run ends in SIGNOFF OPEN.
 
 | Block | File | Contents |
 |---|---|---|
-| lna_gm | `circuits/lna_gm.spice` | Main M1 (6 units of 11.5 um, L 0.13 um) and auxiliary M1a (4 units of 36 um, L 0.25 um) per side |
+| lna_gm | `circuits/lna_gm.spice` | Main M1 (6 units of 11.48 um, L 0.13 um) and auxiliary M1a (4 units of 36 um, L 0.25 um) per side |
 | lna_cascode | `circuits/lna_cascode.spice` | Cascode M2, 480 um per side, gates at VCAS |
 | lna_feedback | `circuits/lna_feedback.spice` | Cin, Rf with Cf, Cina from the main gate to the auxiliary gate, gate feeds Rbm and Rba |
 | lna_switch | `circuits/lna_switch.spice` | Pull-downs on VBM, VCAS, VBA and the gates while asleep, PMOS charge legs into VBM and VCAS during pre |
