@@ -6,14 +6,16 @@ CONFIG = signoff/tinsel_front.toml
 # gdstk and matplotlib for the layout; the project's venv when there is one
 LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
-.PHONY: all check test tables sizes curves window op crossings fingers fringe residue sim typical layout extract layout-png clean
+.PHONY: all check test tables sizes curves window op crossings fingers fringe residue sim typical layout extract layout-png klayout-lvs datasheet-curves model-sweeps fault-model clean
 
 all: check
 
-# the project's test command: measurement tests, the drawn core built and extracted, then
-# every configuration in signoff/, each run whole even when one before it fails
+# the project's test command: measurement tests, the drawn core built and extracted and
+# compared by the kit's KLayout LVS deck, then every configuration in signoff/, each run whole
+# even when one before it fails
 check: test extract
-	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	status=0; $(MAKE) --no-print-directory klayout-lvs || status=1; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
@@ -45,6 +47,10 @@ crossings: extract
 fingers: extract
 	$(PYTHON) -m tinsel.fingers --jobs $(JOBS)
 
+# gain, S11, noise figure and supply curves, wake-up and the largest input within the devices' rating
+datasheet-curves: extract
+	$(PYTHON) -m tinsel.datasheet --jobs $(JOBS)
+
 # gate-drain capacitance of one M1a unit as one device of eight fingers and as eight fingers
 fringe:
 	mkdir -p build/fringe
@@ -60,6 +66,23 @@ op:
 # DC gm'' residue of main plus auxiliary on the real bias, 20 mismatch samples a corner
 residue:
 	signoff sim $(CONFIG) residue --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20 --out build/residue
+
+# model against transistors: tone power from -40 to -10 dBm and auxiliary gate bias, at tt, ss_cold and ff_cold
+model-sweeps: extract
+	$(PYTHON) model/sweeps.py run --jobs $(JOBS)
+
+# model bench and IIP3 gain over the grounded auxiliary at tt, on the tree and on a copy with the planted
+# auxiliary bias fault, which must move both
+FAULT = tests/faults/aux_tap_whole_finger.patch
+fault-model: extract
+	rm -rf build/fault_model && mkdir -p build/fault_model/tree/build
+	cp -r circuits benches model tinsel signoff layout build/fault_model/tree/
+	cp -r build/gds build/extracted build/fault_model/tree/build/
+	cd build/fault_model/tree && patch -p1 --quiet < ../../../$(FAULT)
+	signoff sim $(CONFIG) model dsgain --corner tt --samples 0 -j $(JOBS) --out build/fault_model/clean > build/fault_model/clean.log 2>&1; \
+		grep -E '^(model|dsgain) tt:' build/fault_model/clean.log
+	cd build/fault_model/tree && signoff sim $(CONFIG) model dsgain --corner tt --samples 0 -j $(JOBS) --out ../patched > ../patched.log 2>&1; \
+		grep -E '^(model|dsgain) tt:' ../patched.log
 
 # every bench at every corner, judged against the specification
 sim:
@@ -83,6 +106,10 @@ extract: layout
 # plot of the drawn core for the documents
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# the kit's KLayout LVS deck on the drawn core against the schematic, into build/klayout_lvs
+klayout-lvs: layout
+	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/klayout_lvs.py
 
 clean:
 	rm -rf build spec

@@ -26,8 +26,8 @@ Main current 15 % high
 ----------------------
 
 The first replica M1r was one 1.44 um finger against M1 drawn in 2.875 um fingers. The
-narrow-width difference put 5.5 mA in each half instead of 4.8 mA. M1 is now drawn in 1.4375 um
-fingers, the replica's own finger width.
+narrow-width difference put 5.5 mA in each half instead of 4.8 mA. M1 is now drawn in 1.435 um
+fingers (11.48 um a unit of eight, on the 5 nm grid), within 0.2 % of the replica's 1.4375 um.
 
 Window peak above the replica's VBA
 -----------------------------------
@@ -218,3 +218,62 @@ finger-by-finger netlist gives 5.92 dB of IIP3 gain over the grounded auxiliary 
 (Ctune 39.1 um on a side, one signoff sim of dsgain at tt) gave 5.84 dB, so the loss comes from
 the added gate-drain capacitance of the transconductor and not from the tank. This miss stands
 in ``signoff/pending``.
+
+Model IIP3 5 dB below the transistors
+-------------------------------------
+
+The first model held one Taylor series of the output current per device against its own gate,
+taken from DC sweeps of the extracted core at VBM and VBA through the cascode, with each gate
+capacitance to VSS. At tt it read an IIP3 of 13.66 dBm against 18.71 dBm on the transistors
+in the same two-tone deck (model bench at tt). Two things that a DC sweep of the core cannot
+show were missing. The cascode node swings at RF against the gates (22.5 mV differential at
+880 MHz against 27.0 mV at the main gates, from a probed transistor run), and the drain-gate
+cross terms of M1 and M1a turn that swing into third-order current. The auxiliary gate charge
+in weak inversion is itself nonlinear (its gate capacitance runs from 131 to 147 fF between
+VBA - 20 mV and VBA + 20 mV at 900 MHz), and at 900 MHz, a fair part of M1a's transit
+frequency, its second-order and third-order gate currents mix back.
+
+A model with the cascode node and a two-drive series for M1, M1a and the cascode, fitted from
+DC sweeps of the core's own extracted devices, read 15.60 dBm. Putting the real M1a back in
+place of its series raised that to 18.52 dBm, which pointed at M1a's charge. With each gate's
+capacitance as a cubic in its own voltage the model reads 17.78 dBm, 0.93 dB from the
+transistors, which is the form in `model/lna_ds.va`. A version that also coupled each gate to
+the cascode node through its measured gate-drain capacitance read 17.30 dBm and was not taken.
+
+Model agreement at the corners
+------------------------------
+
+The model bench prints the agreement at every corner against the project's own aim of 1 dB.
+The three forms above are the attempts, and the last misses the aim at every corner but tt:
+1.30 dB at ss_cold, 1.02 dB at ss_hot, 3.49 dB at ff_cold and 1.01 dB at ff_hot (model bench,
+four corners, on the same netlist as the sign-off). At ff_cold the transistors sit at the sharp
+peak of the window (20.68 dBm), where a small error in the net third-order current moves the
+figure most. The row stays in ``signoff/pending``.
+
+Model cut off by its own range above -20 dBm
+--------------------------------------------
+
+The series are fitted over 50 mV of gate and cascode-node drive and 250 mV of output swing.
+Held at those ranges, the output knee met the two-tone peaks at -20 dBm and read 12.48 dBm
+against 18.09 dBm on the transistors (model sweeps at tt). Fitting over twice the range cost 3 dB
+at -25 dBm, because the higher terms then pull on the derivatives at the bias. The model now
+fits over the narrow range and holds each drive at twice that range.
+
+Kick ringing read from a cut record
+-----------------------------------
+
+The kick post script counted 20 points in each window and took the peak-to-peak, so a record
+cut inside the last late window passed and read the differential ringing at -93.13 dB instead
+of -87.55 dB (the kick bench's own record at tt, cut at 745 ns). It now refuses data that end
+before, or begin after, any window it reads.
+
+KLayout LVS mismatch on the drawn core
+--------------------------------------
+
+The kit's KLayout LVS deck first found 40 nets unmatched. The port labels were drawn on the pin
+purpose only, while the deck reads net names from the text purpose. The deck extracts the
+substrate and well taps as devices and keeps the two shorted dummy M1a units, which the
+schematic leaves out. M1 was drawn with 1.435 um fingers while the schematic asked for 11.5 um
+a unit, which is off the 5 nm grid over eight fingers. The labels are now on both purposes, the
+schematic gives M1 the drawn 11.48 um, and the reference netlist that `make klayout-lvs` writes
+adds the taps and dummies that the layout draws (`layout/klayout_lvs.py`).
