@@ -72,7 +72,7 @@ model-sweeps: extract
 	$(PYTHON) model/sweeps.py run --jobs $(JOBS)
 
 # model bench and IIP3 gain over the grounded auxiliary at tt, on the tree and on a copy with the planted
-# auxiliary bias fault, which must move both
+# auxiliary bias fault, which moves both
 FAULT = tests/faults/aux_tap_whole_finger.patch
 fault-model: extract
 	rm -rf build/fault_model && mkdir -p build/fault_model/tree/build

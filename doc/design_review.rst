@@ -162,9 +162,12 @@ Review of the first circuit and of the plan for the drawn core
      - serious
      - Each wake is judged against a final value shown flat (block means within 0.05 dB) over
        at least 400 ns that start at the 1 us limit, and a record that stops short fails.
-       The kick half of the finding is not built yet.
+       The kick post script refuses a record that ends before, or begins after, any window
+       it reads, and every public measurement refuses NaN, repeated or unsorted points.
      - Tests of each failure class on generated cases in tests/cases (tests/test_wakeup.py),
        with the worst-wake and worst-gain picks tested with the wakes in both orders.
+       Kick records with known ratios, cut and garbled (tests/test_kick.py), and the input
+       checks of tests/test_measure.py.
    * - R6
      - Comments disagreed with the circuit (VBA's pole, XMSB's region, the PMOS mirror's
        region, M1's drain at ss_cold, the replica ratio, the current per side).
@@ -175,19 +178,30 @@ Review of the first circuit and of the plan for the drawn core
    * - R7
      - IIP3 is quoted at -25 dBm tones, above which the fifth-order term takes over.
      - moderate
-     - Not built yet. The datasheet and the model's tone-power sweep will cover it.
-     - Datasheet and model, which are still open in signoff/pending.
+     - The tone-power sweep runs from -40 to -10 dBm on the transistors and the model at tt,
+       ss_cold and ff_cold. At tt the intercept is flat within 0.8 dB up to -20 dBm and reads
+       12.6 dBm at -15 dBm, and the datasheet quotes the intercept with its power.
+     - `make model-sweeps` (doc/model_power.csv), and the datasheet's curve of
+       intermodulation against tone power.
    * - R8
      - Near 1 dB compression the cascode drains swing above the highest supply.
      - moderate
-     - Not built yet. The datasheet will give the largest safe input power.
-     - Datasheet, still open in signoff/pending.
+     - A single tone swept to +5 dBm holds every MOS device's terminal voltages against the
+       kit's 1.65 V rating. The cascode's drain to source sets the limit at -5 dBm at ff_cold
+       and -2.5 dBm at tt, and the datasheet gives it as the absolute maximum input.
+     - `make datasheet-curves` (doc/datasheet/amax.csv), and the datasheet's absolute maximum
+       ratings.
    * - R9
      - A single polynomial fitted from sweeps that move both gates together overstates the
        auxiliary's cubic term and cannot make the window sweep.
      - serious
-     - Not built yet. The model will have a main and an auxiliary polynomial per half.
-     - Model, still open in signoff/pending.
+     - The model has a series per device on its own terminal voltages, so the auxiliary's
+       gate sees its own voltage through Cina and its own gate capacitance. The series are
+       fitted from the extracted core's own devices rather than the core's output current,
+       because the cascode node and M1a's gate charge also had to be modelled (design-failure
+       notes), and the auxiliary is refitted at each VBA for the window sweep.
+     - Row model_iip3 at tt (0.93 dB), the project's row model_iip3_corners, and the model's
+       sweeps of tone power and VBA against the transistors (`make model-sweeps`).
    * - R10
      - Finger-by-finger extraction could make a dsgain run approach signoff's limit per run.
      - serious
@@ -219,7 +233,9 @@ Review of the first circuit and of the plan for the drawn core
        since a circuit slip moves the model and the transistors alike and the agreement row
        alone cannot catch it.
      - moderate
-     - Not built yet. The second circuit fault will be a slip in a block that the model is
-       fitted from, caught by a transistor row at tt, with the model bench run once on the
-       patched copy.
-     - The fault and its model run, still open in signoff/pending (fault_model).
+     - The second circuit fault makes lna_bias_aux tap a whole finger of M1 instead of half a
+       finger. The model is fitted at the bias that this block sets, so on the patched copy
+       its IIP3 falls from 17.78 to 17.22 dBm while the transistors' falls from 18.71 to
+       15.78 dBm.
+     - Fault aux_tap_whole_finger, caught by row ds_gain at tt (4.12 dB), and its model run
+       (`make fault-model`).

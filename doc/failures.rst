@@ -245,8 +245,8 @@ Model agreement at the corners
 
 The model bench prints the agreement at every corner against the project's own aim of 1 dB.
 The three forms above are the attempts, and the last misses the aim at every corner but tt:
-1.30 dB at ss_cold, 1.02 dB at ss_hot, 3.49 dB at ff_cold and 1.01 dB at ff_hot (model bench,
-four corners, on the same netlist as the sign-off). At ff_cold the transistors sit at the sharp
+1.30 dB at ss_cold, 1.02 dB at ss_hot, 3.49 dB at ff_cold and 1.01 dB at ff_hot (model bench in
+the clean-clone .ci/run of commit 268add0). At ff_cold the transistors sit at the sharp
 peak of the window (20.68 dBm), where a small error in the net third-order current moves the
 figure most. The row stays in ``signoff/pending``.
 

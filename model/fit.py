@@ -195,19 +195,24 @@ def header(env):
     return f".include {env['header']}\n.include {env['netlist']}\n.include {ROOT / 'benches' / 'fixture.spice'}\n"
 
 
-def bias_deck(env):
-    return f"""lna_ds fit: operating point of the macro
-{header(env)}{macro()}
+def quiet(env, enable):
+    """The macro with its port terminated and no signal, EN driven through the bench's buffer."""
+    return f"""{header(env)}{macro()}
 VDD vdd 0 {{vdd}}
 XREF ibias vdd bench_ibias
-VENB enb_in 0 0
+VENB enb_in 0 {enable}
 XDRV enb_in en vdd bench_endrive
 RSP rfip 0 50
 RSN rfin 0 50
 CLP outp 0 200f
 CLN outn 0 200f
 XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
-.options gmin=1e-15
+"""
+
+
+def bias_deck(env):
+    return f"""lna_ds fit: operating point of the macro
+{quiet(env, "0")}.options gmin=1e-15
 .control
 op
 print v(xdut.vbm) v(xdut.vba) v(xdut.vcas) v(xdut.xcore.dp) v(outp) v(vdd)
@@ -298,17 +303,7 @@ def capacitance_deck(env, bias, found, freq=900e6):
 def wake_deck(env):
     """The macro waking with no signal, its supply current recorded."""
     return f"""lna_ds fit: supply current after the enable edge
-{header(env)}{macro()}
-VDD vdd 0 {{vdd}}
-XREF ibias vdd bench_ibias
-VENB enb_in 0 pwl(0 {{vdd}} 100n {{vdd}} 101n 0)
-XDRV enb_in en vdd bench_endrive
-RSP rfip 0 50
-RSN rfin 0 50
-CLP outp 0 200f
-CLN outn 0 200f
-XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
-.options method=gear reltol=1e-4 gmin=1e-15
+{quiet(env, "pwl(0 {vdd} 100n {vdd} 101n 0)")}.options method=gear reltol=1e-4 gmin=1e-15
 .control
 save i(vdd) v(en)
 tran 1n 1.6u 0 1n

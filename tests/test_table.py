@@ -39,3 +39,13 @@ def test_missing_file_fails():
 def test_garbled_value_fails():
     with pytest.raises(TableError, match="no number"):
         build(CASES / "values_garbled.csv")
+
+
+def test_rst_table_holds_the_same_worst_cells():
+    from tinsel.table import build_rst
+
+    lines = build_rst(CASES / "values_two_orders.csv").splitlines()
+    print(f"table: rst table of {len(lines)} lines")
+    assert lines[0] == lines[2] == lines[-1] and set(lines[0]) <= {"=", " "}, "rst table must open and close with its rule"
+    row = next(line for line in lines if line.startswith("IIP3, tones at 880 and 920 MHz of -25 dBm each "))
+    assert row.split()[-2:] == ["9", "8"], f"worst IIP3 at tt and ss_cold must be 9 and 8: {row}"

@@ -8,6 +8,9 @@ cancels the main device's negative gm'' (derivative superposition). The auxiliar
 AC-coupled from the main gate, so both gates see one RF voltage. Bias comes from one reference
 current on IBIAS, and the macro sleeps between packets with EN low.
 
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the ports, operating conditions,
+absolute maximum ratings, results at every corner and the main curves.
+
 ## Block diagram
 
 ```
@@ -32,7 +35,7 @@ Every figure below comes from the macro with its core drawn and extracted: `lna_
 the Magic extraction of the drawn core (wiring capacitance, no wiring resistance) with its
 fingers merged back into the schematic's instances (`make extract`), and lna_bias_main,
 lna_bias_aux, lna_enable and lna_load are schematics. The figures are from one `.ci/run`
-on a clean clone of commit 622cfc9 on this machine on 2026-12-23. The table was generated
+on a clean clone of commit 268add0 on this machine on 2026-12-23. The table was generated
 by `python3 -m tinsel.table` from that run's `build/signoff/tinsel_front/spec/values.csv`,
 and shows the worst mismatch sample where a row draws samples. signoff's report marks each
 of these figures "met on the schematic" and its values.csv names their netlist "schematic",
@@ -58,23 +61,25 @@ passives).
 | Least real part of the input impedance, differential and common mode, 1 MHz to 20 GHz | at least 0 | ohm | 0.969 | 0.9147 | 0.9017 | 1.018 | 0.9962 |
 | Least real part of the output impedance, differential and common mode, 1 MHz to 20 GHz | at least 0 | ohm | 0.03361 | 0.02894 | 0.03005 | 0.03766 | 0.03777 |
 | Output ringing 40 to 50 ns after an input or supply kick, against its first 10 ns | at most -20 | dB | -46.59 | -48.59 | -49.87 | -43.36 | -43.8 |
-| Model IIP3 against transistor IIP3 | at most 2 | dB |  |  |  |  |  |
+| Model IIP3 against transistor IIP3 | at most 2 | dB | 0.9343 |  |  |  |  |
 | IIP3 at typical, stretch | at least 3 | dBm | 18.71 |  |  |  |  |
 | Worst S11 from 850 to 950 MHz, stretch | at most -10 | dB | -10.6 | -7.51 | -6.355 | -7.073 | -7.178 |
 | IIP3 on the worst of 10 mismatch samples | at least -3 | dBm | 15.34 (10 samples) | 10.19 (10 samples) | 11.96 (10 samples) | 14.73 (10 samples) | 13.18 (10 samples) |
 | IIP3 gain over the grounded auxiliary at every corner, aim | at least 6 | dB | 7.053 | 5.246 | 5.004 | 6.913 | 2.21 |
+| Model IIP3 against transistor IIP3 at every corner, aim | at most 1 | dB | 0.9343 | 1.304 | 1.022 | 3.486 | 1.007 |
 
-Every binding row is met on the extracted core at each of its corners, except the model's
-agreement, which has no model yet. The S11 stretch row is missed at every corner but tt,
-worst -6.35 dB at ss_hot; three attempts are recorded in `doc/failures.rst`. The project's
-own aim row for the IIP3 gain over the grounded auxiliary reaches 6 dB at tt and ff_cold
-only (2.2 dB at ff_hot). `signoff/pending` lists these, the parts not built yet and two
-misses off the locked corners: a noise figure of 5.13 dB at one crossing of the corner
-ranges (`doc/crossings.rst`), and an IIP3 gain over the grounded auxiliary of 5.92 dB at tt
-on the finger-by-finger extraction (`doc/fingers.rst`). It also holds two aims of the design
-review that are not reached: the auxiliary bias at ss_cold sits 25 mV below the best point
-of the window, and M1's drain margin at ss_cold under the tones is 129 mV against 150 mV.
-The run ends in SIGNOFF OPEN.
+Every binding row is met on the extracted core at each of its corners, and the run ends in
+SIGNOFF PASS. The model's agreement comes from the model bench, which fits the Verilog-A model
+at each corner and runs it beside the transistors. The S11 stretch row is missed at every corner
+but tt, worst -6.35 dB at ss_hot; three attempts are recorded in `doc/failures.rst`. The
+project's own aim rows are missed at some corners: the IIP3 gain over the grounded auxiliary
+reaches 6 dB at tt and ff_cold only (2.2 dB at ff_hot), and the model's agreement reaches 1 dB
+at tt only (3.49 dB at ff_cold). `signoff/pending` lists these and two misses off the locked
+corners: a noise figure of 5.13 dB at one crossing of the corner ranges
+(`doc/crossings.rst`), and an IIP3 gain over the grounded auxiliary of 5.92 dB at tt on the
+finger-by-finger extraction (`doc/fingers.rst`). It also holds two aims of the design review
+that are not reached: the auxiliary bias at ss_cold sits 25 mV below the best point of the
+window, and M1's drain margin at ss_cold under the tones is 129 mV against 150 mV.
 
 ## Ports
 
@@ -136,6 +141,15 @@ drc, lvs and pex pass in `signoff run` of both configurations, and the planted l
 `tests/faults/cina_ledge_no_topvia.patch`)
 is caught by lvs.
 
+`make klayout-lvs`, which `make check` runs, compares the same GDS with the kit's KLayout LVS
+deck in strict port mode. Its reference netlist (`layout/klayout_lvs.py`) is the schematic
+`circuits/lna_core.spice` flattened, with the NMOS and rppd bodies on the kit's substrate net and
+the PMOS bodies on their n-well, plus the cells that the layout draws and the schematic leaves
+out: 28 ptap1 and one ntap1 tap and the two dummy M1a units. A missing or extra tap or dummy, a
+width that differs from the drawn one or an unlabelled port therefore shows as a mismatch. The
+deck reports "Congratulations! Netlists match." on the core (7 s on one thread). signoff's lvs
+(Magic and Netgen) remains the sign-off.
+
 Timed runs at ss_cold, one thread each, with six runs sharing the 8 cores (`make fingers`,
 `doc/fingers.csv`):
 
@@ -170,10 +184,11 @@ bash .ci/run
 ```
 
 `.ci/run` installs what it needs, calls `make check` and prints `signoff/pending`.
-`make check` runs the measurement tests, builds and extracts the core (`make extract`), and
+`make check` runs the measurement tests, builds and extracts the core (`make extract`), runs the
+kit's KLayout LVS deck on it (`make klayout-lvs`), and
 runs `signoff run` whole on every configuration in `signoff/`. On this machine (8 cores)
-`.ci/run` on a clean clone of commit 622cfc9 took 457 s of wall time and 42 CPU-minutes
-(2494 s user and 20 s system), while other simulations of this project shared the machine.
+`.ci/run` on a clean clone of commit 268add0 took 440 s of wall time and 45 CPU-minutes
+(2680 s user and 22 s system), while one other model run shared the machine for about a minute.
 
 ## Design sweeps and records
 
@@ -190,12 +205,42 @@ These are make targets whose results are committed in `doc/` with the command th
 | `make layout-png` | `doc/lna_core_layout.png` | Picture of the drawn core |
 | `make residue` | printed | DC gm'' of main plus auxiliary on the real bias blocks, 20 mismatch samples a corner |
 | `make sizes` | printed | Operating point behind each size, from the gm/ID tables (`make tables`) |
+| `make datasheet-curves` | `doc/datasheet/` | Gain, S11, noise figure and supply rejection against frequency at five corners, the wake-up waveform at tt, and the largest input power within the kit's voltage rating at ff_cold and tt, on the extracted core |
+| `make model-sweeps` | `doc/model_power.csv`, `doc/model_vba.csv` and their plots | The model against the transistors over tone power from -40 to -10 dBm and over VBA, at tt, ss_cold and ff_cold |
+| `make fault-model` | printed | The model bench and the IIP3 gain over the grounded auxiliary at tt, on the tree and on a copy with the planted auxiliary bias fault |
+| `make klayout-lvs` | printed | The kit's KLayout LVS deck on the drawn core |
 
 On the schematic core (`make window`), the IIP3 peaks at VBA 0.28 V at tt (19.0 dBm against
 11.6 dBm with the auxiliary grounded), 0.41 V at ss_cold, 0.28 V at ss_hot, 0.30 V at
 ff_cold and 0.18 V at ff_hot. lna_bias_aux gives 0.280, 0.385, 0.284, 0.286 and 0.189 V
 there, so VBA lands within 15 mV of the peak at four corners. At ss_cold it sits 25 mV
 below, where the IIP3 is 14.0 dBm against 17.4 dBm at the peak.
+
+## The model
+
+`model/lna_ds.va` is a Verilog-A model of both halves for OpenVAF. M1, M1a and the cascode
+are Taylor series about their bias in the voltages on their terminals, up to the third order
+with the fourth and fifth in the gate or output voltage, each gate has its capacitance as a cubic
+in its own voltage, and a first-order start-up after EN scales the device currents. The model
+takes the place of the transistors and bias blocks inside the schematic passive network with the
+extracted wiring capacitance. The model bench (`model/fit.py`, a command bench of signoff) fits
+the model at each corner from DC sweeps and 900 MHz capacitance runs of the extracted core's own
+devices at the macro's operating point, then runs the model and the transistors in one two-tone
+deck and prints the difference of their IIP3.
+
+The series are fitted per device rather than to the core's output current, because at 900 MHz
+the cascode node swings against the gates and M1a's gate charge is nonlinear, which a DC sweep of
+the core cannot show (`doc/failures.rst`). At tt the model reads 17.78 dBm against 18.71 dBm on
+the transistors, within the specification's 2 dB. The project's own aim of 1 dB at every corner
+is missed at the four others (worst 3.49 dB at ff_cold), and the model is valid up to -20 dBm of
+tone power. The datasheet gives the table and the sweeps.
+
+The planted fault `tests/faults/aux_tap_whole_finger.patch` makes lna_bias_aux tap a whole
+finger of M1 instead of half a finger, which raises VBA from 0.280 to 0.315 V at tt. The IIP3
+gain over the grounded auxiliary then falls from 7.05 to 4.12 dB, which signoff's fault check
+catches. `make fault-model` runs the model bench on the same patched copy: the transistors'
+IIP3 falls from 18.71 to 15.78 dBm and the model's, fitted at the new VBA, from 17.78 to
+17.22 dBm.
 
 ## Logic
 
@@ -206,6 +251,7 @@ neither is run.
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet.
 - `doc/design_review.rst` holds the review findings with their fixes and the rows that cover them.
 - `doc/failures.rst` holds each design failure met so far, with its cause and fix.
 - `doc/wiring.rst` works out the wiring resistance of the drawn core.
