@@ -72,7 +72,8 @@ model-sweeps: extract
 	$(PYTHON) model/sweeps.py run --jobs $(JOBS)
 
 # model bench and IIP3 gain over the grounded auxiliary at tt, on the tree and on a copy with the planted
-# auxiliary bias fault, which moves both
+# auxiliary bias fault, which moves both; each run must print both figures, since the patched run
+# exits 1 on its missed row
 FAULT = tests/faults/aux_tap_whole_finger.patch
 fault-model: extract
 	rm -rf build/fault_model && mkdir -p build/fault_model/tree/build
@@ -80,9 +81,9 @@ fault-model: extract
 	cp -r build/gds build/extracted build/fault_model/tree/build/
 	cd build/fault_model/tree && patch -p1 --quiet < ../../../$(FAULT)
 	signoff sim $(CONFIG) model dsgain --corner tt --samples 0 -j $(JOBS) --out build/fault_model/clean > build/fault_model/clean.log 2>&1; \
-		grep -E '^(model|dsgain) tt:' build/fault_model/clean.log
+		grep '^model tt:' build/fault_model/clean.log && grep '^dsgain tt:' build/fault_model/clean.log
 	cd build/fault_model/tree && signoff sim $(CONFIG) model dsgain --corner tt --samples 0 -j $(JOBS) --out ../patched > ../patched.log 2>&1; \
-		grep -E '^(model|dsgain) tt:' ../patched.log
+		grep '^model tt:' ../patched.log && grep '^dsgain tt:' ../patched.log
 
 # every bench at every corner, judged against the specification
 sim:
