@@ -6,15 +6,15 @@ CONFIG = signoff/tinsel_front.toml
 # gdstk and matplotlib for the layout; the project's venv when there is one
 LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
-.PHONY: all check test tables sizes curves window op crossings fingers levers fringe residue sim typical layout extract layout-png klayout-lvs datasheet-curves model-sweeps fault-model clean
+.PHONY: all check test tables sizes curves window op crossings fingers levers fringe residue sim typical macro-compare layout lef extract layout-png macro-png klayout-lvs datasheet-curves model-sweeps fault-model clean
 
 all: check
 
-# the project's test command: measurement tests, the drawn core built and extracted and
-# compared by the kit's KLayout LVS deck, then every configuration in signoff/, each run whole
-# even when one before it fails
-check: test extract
-	status=0; $(MAKE) --no-print-directory klayout-lvs || status=1; \
+# the project's test command: measurement tests, every drawn leaf and the macro built,
+# extracted and compared by the kit's KLayout LVS deck, the macro's LEF, then every configuration
+# in signoff/, each run whole even when one before it fails
+check: test extract lef
+	status=0; $(MAKE) --no-print-directory -k klayout-lvs || status=1; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -81,13 +81,19 @@ model-sweeps: extract
 FAULT = tests/faults/aux_tap_whole_finger.patch
 fault-model: extract
 	rm -rf build/fault_model && mkdir -p build/fault_model/tree/build
-	cp -r circuits benches model tinsel signoff layout build/fault_model/tree/
+	cp -r circuits benches model tinsel signoff layout Makefile build/fault_model/tree/
 	cp -r build/gds build/extracted build/fault_model/tree/build/
 	cd build/fault_model/tree && patch -p1 --quiet < ../../../$(FAULT)
+	$(MAKE) --no-print-directory -C build/fault_model/tree extract-lna_bias_aux
 	signoff sim $(CONFIG) model dsgain --corner tt --samples 0 -j $(JOBS) --out build/fault_model/clean > build/fault_model/clean.log 2>&1; \
 		grep '^model tt:' build/fault_model/clean.log && grep '^dsgain tt:' build/fault_model/clean.log
 	cd build/fault_model/tree && signoff sim $(CONFIG) model dsgain --corner tt --samples 0 -j $(JOBS) --out ../patched > ../patched.log 2>&1; \
 		grep '^model tt:' ../patched.log && grep '^dsgain tt:' ../patched.log
+
+# IIP3 and IIP3 gain over the grounded auxiliary at tt on the flat macro and on the leaves
+macro-compare: extract lef
+	signoff sim signoff/lna_macro.toml twotone dsgain_flat --corner tt -j $(JOBS) --out build/macro_compare/flat
+	signoff sim $(CONFIG) twotone dsgain --corner tt -j $(JOBS) --out build/macro_compare/leaves
 
 # every bench at every corner, judged against the specification
 sim: extract
@@ -98,23 +104,51 @@ typical: extract
 	signoff sim $(CONFIG) ac twotone dsgain noise supply wakeup power sleep stability kick --corner tt --out build/typical
 	cat build/typical/spec/table.md
 
-# drawn core: kit PCells placed and wired by gdstk, with its wiring resistances
-layout:
-	$(LAYOUT_PYTHON) layout/lna_core.py
+# drawn leaves and the schematic files that give each one's finger counts for the merge
+LEAVES = lna_core lna_bias_main lna_bias_aux lna_enable
+FINGERS_lna_core = circuits/lna_gm.spice circuits/lna_cascode.spice circuits/lna_switch.spice
+FINGERS_lna_bias_main = circuits/lna_bias_main.spice
+FINGERS_lna_bias_aux = circuits/lna_bias_aux.spice
+FINGERS_lna_enable = circuits/lna_enable.spice
 
-# Magic's netlist of the drawn core, its fingers merged into the schematic's instances
-extract: layout
-	signoff extract layout/magic.toml lna_core
-	$(LAYOUT_PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice \
-		circuits/lna_gm.spice circuits/lna_cascode.spice circuits/lna_switch.spice
+FINGERS_lna_macro = $(foreach leaf,$(LEAVES),$(FINGERS_$(leaf)))
+
+# every drawn leaf, kit PCells placed and wired by gdstk, then the macro assembled from them, each
+# with its wiring resistances
+layout: $(addprefix layout-,$(LEAVES)) layout-lna_macro
+
+layout-%:
+	$(LAYOUT_PYTHON) layout/$*.py
+
+layout-lna_macro: $(addprefix layout-,$(LEAVES))
+	$(LAYOUT_PYTHON) layout/lna_macro.py
+
+# LEF abstract of the macro
+lef: layout-lna_macro
+	$(LAYOUT_PYTHON) layout/lef.py
+
+# Magic's netlist of every drawn leaf and of the flat macro, fingers merged into the schematic's instances
+extract: $(addprefix extract-,$(LEAVES)) extract-lna_macro
+
+extract-%: layout-%
+	signoff extract layout/magic.toml $*
+	$(LAYOUT_PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/extracted/$*_merged.spice $(FINGERS_$*)
 
 # plot of the drawn core for the documents
-layout-png: layout
+layout-png: layout-lna_core
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
 
-# the kit's KLayout LVS deck on the drawn core against the schematic, into build/klayout_lvs
-klayout-lvs: layout
-	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/klayout_lvs.py
+# plot of the drawn macro for the documents
+macro-png: layout-lna_macro
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/gds/lna_macro.gds doc/lna_macro_layout.png lna_macro
+
+# the kit's KLayout LVS deck on every drawn leaf and on the macro against its schematic, into
+# build/klayout_lvs/CELL
+klayout-lvs: $(addprefix klayout-lvs-,$(LEAVES)) klayout-lvs-lna_macro
+
+klayout-lvs-%: layout-%
+	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/klayout_lvs.py \
+		--gds build/gds/$*.gds --schematic circuits/$*.spice --top $* --out build/klayout_lvs/$*
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@
 signoff runs this once per corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The
 bench takes lna_bias_aux from the netlist that signoff supplies (schematic now, extracted once the
 block is drawn), moves the gate of its follower (the NMOS from vdd to vba whose gate is w,
-whatever its name) onto a port of its own, puts that copy into the macro in place of XBA, fills
+whatever its name) onto a port of its own, puts that copy into lna_macro in place of XBA, fills
 in benches/loop_aux.sp and runs it, and prints the phase margin of Tian's loop gain at its unity
 crossing (pm_deg) and that crossing (ugf_mhz). Where |T| crosses unity more than once, pm_deg is
 the least margin over all crossings and ugf_mhz the crossing that has it. It exits non-zero when
@@ -25,7 +25,8 @@ from tinsel import bench
 from tinsel.loopgain import LoopError, broken_cell, broken_macro, fill, margin_of_runs, voltage_loop_gain
 
 TEMPLATE = ROOT / "benches" / "loop_aux.sp"
-MACRO = ROOT / "circuits" / "tinsel_front.spice"
+MACRO = ROOT / "circuits" / "lna_macro.spice"
+FRONT = ROOT / "circuits" / "tinsel_front.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
 # 1 kHz to 10 GHz at 50 points a decade: the dominant pole on w sits near 100 kHz and the
@@ -43,7 +44,8 @@ def deck(env):
             "HEADER": f".include {env['header']}\n.include {env['netlist']}",
             "FIXTURE": str(FIXTURE),
             "LOOP_CELL": cell,
-            "MACRO": broken_macro(MACRO.read_text()),
+            "MACRO": broken_macro(MACRO.read_text(), name="lna_macro", new_name="lna_macro_loop")
+            + broken_macro(FRONT.read_text(), cell="lna_macro", new_cell="lna_macro_loop"),
             "SWEEP": f"dec {PER_DECADE} {START:g} {STOP:g}",
         },
     )
@@ -67,7 +69,7 @@ def main():
         text, follower = deck(env)
         print(f"loop_aux: corner {env['corner']}, loop broken at the gate of {follower}", flush=True)
         log = ngspice(folder, text)
-        w, vba = bench.printed(log, "v(loop_drv)", LoopError), bench.printed(log, "v(xdut.vba)", LoopError)
+        w, vba = bench.printed(log, "v(loop_drv)", LoopError), bench.printed(log, "v(xdut.xmacro.vba)", LoopError)
         found, voltage_run, _, loop = margin_of_runs(folder / "loop_v.txt", folder / "loop_i.txt", START, STOP, PER_DECADE)
     except (LoopError, OSError, ValueError) as error:
         print(f"loop_aux: {error}", file=sys.stderr)

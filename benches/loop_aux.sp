@@ -44,7 +44,7 @@ IINJ 0 loop_drv dc 0 ac {iinj}
 .control
 * the operating point of the loop, for the log
 op
-print v(loop_drv) v(loop_gate) v(xdut.vba) v(xdut.vbm) v(xdut.vcas)
+print v(loop_drv) v(loop_gate) v(xdut.xmacro.vba) v(xdut.xmacro.vbm) v(xdut.xmacro.vcas)
 
 * run 1: voltage injection
 save v(loop_drv) v(loop_gate) i(vinj)

@@ -19,12 +19,12 @@ XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 * held only by leakage, and at ss_cold gmin stepping stops short of the default 1e-12 S.
 .options method=gear reltol=1e-4 gmin=1e-15
 .control
-save i(VDD) v(en) v(xdut.vbm) v(xdut.vcas) v(xdut.vba)
+save i(VDD) v(en) v(xdut.xmacro.vbm) v(xdut.xmacro.vcas) v(xdut.xmacro.vba)
 tran 1n 3u
 meas tran idd_avg avg i(VDD) from=2.5u to=3u
-meas tran vbm_final find v(xdut.vbm) at=3u
-meas tran vcas_final find v(xdut.vcas) at=3u
-meas tran vba_final find v(xdut.vba) at=3u
+meas tran vbm_final find v(xdut.xmacro.vbm) at=3u
+meas tran vcas_final find v(xdut.xmacro.vcas) at=3u
+meas tran vba_final find v(xdut.xmacro.vba) at=3u
 let idd_ma = -idd_avg*1e3
 echo "idd_ma = $&idd_ma"
 echo "vbm_v = $&vbm_final"

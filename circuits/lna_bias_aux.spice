@@ -8,7 +8,8 @@ XMNA pa vbm vss vss sg13_lv_nmos w=0.72u l=0.13u ng=1
 XMHA hv enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * 1.2 uA/um at L 1u, so that XMPA1 keeps 141 mV of margin with w at 0.79 V at ss_cold (make op).
 * The ratio sets VBA: 10:3 put it 11 mV below the window's peak at tt (make window).
-XMPA0 pa pa hv vdd sg13_lv_pmos w=40u l=1u ng=8
+* XMPA0 is drawn in XMPA1's 4 um fingers, so that the two interdigitate in one row.
+XMPA0 pa pa hv vdd sg13_lv_pmos w=40u l=1u ng=10
 XMPA1 w pa hv vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * auxiliary replica: one 36u unit of M1a, cascoded from VCAS so that its drain sits where M1a's does
@@ -41,8 +42,4 @@ XMWD w enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * decoupling, 0.5 pF
 XCBA vba vss cap_cmim w=18u l=18u
-
-* wiring
-XCW1 w vss cparasitic c=5f
-XCW2 vba vss cparasitic c=20f
 .ends lna_bias_aux

@@ -26,19 +26,21 @@ XMFN sn en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * diode as VDD moves. The diode is 4.6 % narrower than each leg, so 419 uA go into the main replica;
 * the extra main current bought 0.05 dB of noise figure at the worst condition of use (make levers).
 * MP2, as narrow as the diode, feeds the VCAS branch with at most 100 uA (82 uA at tt, where MP2
-* sits in triode, make op).
-XMP0 pg pg vdd vdd sg13_lv_pmos w=91.6u l=1u ng=24
+* sits in triode, make op). MP0 and MP2 are drawn in 3.815 um fingers, the nearest to 91.6u on the
+* 5 nm grid.
+XMP0 pg pg vdd vdd sg13_lv_pmos w=91.56u l=1u ng=24
 XMP1A vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 XMP1B vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 XMP1C vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 XMP1D vbm pg vdd vdd sg13_lv_pmos w=96u l=1u ng=24
-XMP2 vcas pg vdd vdd sg13_lv_pmos w=91.6u l=1u ng=24
+XMP2 vcas pg vdd vdd sg13_lv_pmos w=91.56u l=1u ng=24
 
-* main replica, one half scaled 1:12: M2r 40u over M1r of four 1.4375u fingers of M1 at the main
-* density, diode-connected through the cascode so that its drain sits where M1's does; one finger
-* at 100 uA spread the main gm'' by +-25 % over mismatch, because VBM sits where gm'' is steep
+* main replica, one half scaled 1:12: M2r 40u over M1r of four of M1's own 1.435u fingers (5.74u,
+* as drawn on the 5 nm grid) at the main density, diode-connected through the cascode so that its
+* drain sits where M1's does; one finger at 100 uA spread the main gm'' by +-25 % over mismatch,
+* because VBM sits where gm'' is steep
 XM2R vbm vcas rs vss sg13_lv_nmos w=40u l=0.13u ng=16
-XM1R rs vbm rf vss sg13_lv_nmos w=5.75u l=0.13u ng=4
+XM1R rs vbm rf vss sg13_lv_nmos w=5.74u l=0.13u ng=4
 * footer 160u wide so that its 2 mV drop barely moves the mirrored main current
 XMFR rf en vss vss sg13_lv_nmos w=160u l=0.13u ng=32
 
@@ -55,9 +57,4 @@ XMFC cf en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * that the gate feeds carry back stays off the main replica
 XCBM vbm vss cap_cmim w=36.5u l=36.5u
 XCCAS vcas vss cap_cmim w=36.5u l=36.5u
-
-* wiring
-XCW1 pg vss cparasitic c=10f
-XCW2 vbm vss cparasitic c=20f
-XCW3 vcas vss cparasitic c=20f
 .ends lna_bias_main

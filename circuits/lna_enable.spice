@@ -48,11 +48,4 @@ XM24 pulse pulse_b vdd vdd sg13_lv_pmos w=2u l=0.13u ; twice the NMOS
 XM25 preb pulse vss vss sg13_lv_nmos w=4u l=0.13u ; 0.4 ns edges into 0.3 pF at ss_cold
 XM26 preb pulse vdd vdd sg13_lv_pmos w=8u l=0.13u ; 0.4 ns edges into 0.3 pF at ss_cold
 
-* wire loads
-XW1 en vss cparasitic c=5f
-XW2 enb vss cparasitic c=5f
-XW3 pre vss cparasitic c=3f
-XW4 preb vss cparasitic c=3f
-XW5 enable vss cparasitic c=2f
-
 .ends lna_enable

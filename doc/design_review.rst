@@ -292,9 +292,14 @@ Review of the signed-off macro and of the plan for the conditions of use
    * - R18
      - Only the core is drawn, and there is no macro GDS or LEF.
      - serious
-     - Not yet fixed. The bias blocks, the enable logic and the macro are drawn next.
-     - The leaves' and the macro's configurations of kind analog, listed in signoff/pending
-       until they exist.
+     - lna_bias_main, lna_bias_aux and lna_enable are drawn with their matching (interdigitated
+       mirrors with dummies, matched pairs, each replica in its core device's own fingers and
+       orientation beside the core), and lna_macro places the four leaves, wires them and puts
+       its pins on its boundary. `make lef` writes its abstract. Every binding row holds with the
+       four leaves drawn and extracted.
+     - signoff/lna_bias_main.toml, lna_bias_aux.toml, lna_enable.toml and lna_macro.toml (drc,
+       lvs, pex, lef and each one's row); signoff/tinsel_front.toml with the four leaves drawn;
+       `make klayout-lvs` on every leaf and the macro.
    * - R19
      - The IIP3 gain over the grounded auxiliary at tt had little margin on the merged netlist
        and none on the finger-by-finger one.
@@ -307,8 +312,13 @@ Review of the signed-off macro and of the plan for the conditions of use
      - Nothing bounds the VSS drop between the core's source return and the replicas' sources
        once the bias blocks are drawn beside the core.
      - serious
-     - Not yet fixed. It belongs to the drawn macro.
-     - The resistance report of the macro's layout script, with the drawn macro.
+     - The macro's VSS pin is the core's source-return band continued in TopMetal2, and each
+       bias block reaches the band on a TopMetal2 line of its own that carries only its bias
+       current. The layout scripts work out the drop from the band to each replica source from
+       the drawn shapes and stop above 3 mV: 0.63 mV to M1r, 0.59 mV to M1c and 0.08 mV to the
+       M1a replica. The flat macro's IIP3 and IIP3 gain at tt (19.09 dBm, 7.90 dB) agree with
+       the leaves' (19.08 dBm, 7.86 dB).
+     - The resistance report of `make layout` (doc/wiring.rst); `make macro-compare`.
    * - R21
      - The noise fix and the IIP3 gain pull against each other.
      - serious
@@ -329,6 +339,7 @@ Review of the signed-off macro and of the plan for the conditions of use
      - A flat extraction of the whole macro would have about 700 fingers and slow the wakeup
        run toward the CI budget.
      - moderate
-     - Not yet fixed. It belongs to the drawn macro, whose fingers are to be merged as the
-       core's are.
-     - A timed extracted wakeup at ss_cold, with the drawn macro.
+     - The flat macro's 730 fingers are merged into 112 devices, as the core's are. One
+       wakeup at ss_cold took 106 s on the merged netlist and 716 s finger by finger (523.3
+       against 530.0 ns, 16.53 against 16.17 dB).
+     - Row macro_function (signoff/lna_macro.toml); the timed runs in the README.

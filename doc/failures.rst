@@ -382,3 +382,91 @@ MI 4.3 % high there (106.2 against 101.9 uA, `make op`), against 2.5 % before. T
 at ff_hot rises with it (IDD 12.3 mA at ff_hot; the supply-current row holds at tt only, at
 11.28 mA). It is not fixed: RI could give MI more room, at the cost of the pin's headroom at
 ss_cold that the change bought.
+
+Well taps too far from the auxiliary mirror
+-------------------------------------------
+
+The first layout of lna_bias_aux failed DRC LU.a twice: XMHA and the left end of the XMPA row
+were more than 20 um from the block's only n-well tap, which sat under the XMPR row's vdd rail.
+The XMPA rail is the header's drain (hv), so it cannot carry taps. A second ntap1 now stands
+upright beside XMHA under the vdd spine.
+
+Well taps too close together
+----------------------------
+
+The first layouts of lna_bias_main and lna_enable failed DRC NBL.b. The kit's ntap1 carries its
+nBuLay mark 0.24 um past its active area, so taps 1 um apart left 0.52 um between the marks
+against 1.5 um. The taps now stand 2 um apart.
+
+Overlapping cut arrays
+----------------------
+
+Where two wires of one net meet, the first layouts drew a cut array for each, on two grids that
+did not line up. lna_bias_main failed V1.a, V1.b, V2.a and V2.b where its vdd rails meet the vdd
+strap, and lna_macro failed V3.b where a stub from the core and a stub from lna_enable land on
+one channel wire at nearly the same height. The rail cuts in lna_bias_main now stop 0.5 um short
+of the strap, and the macro puts one Via3 array on each run of stubs that touch.
+
+Metal of lna_bias_main on its top edge
+--------------------------------------
+
+The upper vdd rail and the vdd strap of the first layout reached the block's top edge on Metal3
+to TopMetal2, where the macro expects only pins. They now stop 1 um inside it.
+
+Via1 off the resistor's head in lna_enable
+------------------------------------------
+
+The first layout put the Via1 cut of XR1's upper head off centre, which left 0.015 um of Metal1
+on one side, under the end-cap rule (V1.c1). The cut is now centred on the head.
+
+The loop bench could not find the follower
+------------------------------------------
+
+Magic wrote the follower of the extracted lna_bias_aux with vba on its drain and vdd on its
+source, because it gives each finger's diffusions in drawing order and the finger merge keeps the
+first finger's order. ``benches/loop_aux.py`` looked for an NMOS from vdd to vba and would have
+refused to run. The layout now puts vba on the follower's outer stripes, and the bench accepts
+the two diffusions in either order.
+
+The kit's LVS deck reads the bent delay resistor long
+-----------------------------------------------------
+
+``make klayout-lvs`` first reported a mismatch on lna_enable's XR1 only. For the PCell's
+w=0.5u l=30.5u b=7 the kit's deck reports l=31.52u and ps=0.18u, because it takes the length
+from the head segment's shortest edge plus w. The schematic keeps the PCell's l, which the model
+and Magic's LVS read as drawn, and ``layout/klayout_lvs.py`` gives the deck's reading of that one
+PCell in its reference.
+
+Macro ports with two names
+--------------------------
+
+The first macro GDS kept every leaf's port labels, so the kit's deck, which flattens the layout,
+saw each macro port under two names (EN and en_in, VSS and vss) and reported a port mismatch on
+all eight. Magic's LVS passed. The macro script now drops the leaves' labels in its copies of
+the leaf cells; the leaves' own GDS keep them.
+
+A narrower main replica shorted its gate riser
+----------------------------------------------
+
+The planted fault that draws the main replica with two fingers instead of four failed to
+extract: the M1r gate riser, placed a fixed distance left of the dummy beside M1r, moved under
+M2r's drain plate and shorted VBM to several nets. The riser is now placed left of both the
+dummy and the plate, so any replica width draws cleanly.
+
+Extracted delay resistor body floats at ss_cold
+-----------------------------------------------
+
+The extracted lna_enable keeps the body of XR1 as a node of its own with 18.9 fF to vss and a
+1e15 ohm tie, and at ss_cold the operating point of the enable configuration then fails both
+gmin and source stepping and falls back to a transient one. The wake time there moves 1 ns from
+the schematic's figure, and the row holds. It is not fixed. A copy of the netlist without that
+node converges directly, and the core's extraction has a node of the same kind.
+
+Magic counts a shorted dummy's diffusion twice
+----------------------------------------------
+
+For a device whose source and drain share one net, Magic gives that net's whole diffusion area
+to the first such device again. The first dummy beside M1r gets 38.3 um2 on rf, so the merged
+netlist carries about 37 um2 more junction on rf than is drawn (an estimated 40 to 60 fF). rf
+sits on the footer's few ohms, and the noise figure does not move. It is not fixed. The core's
+end dummy has the same quirk on vss, where it is harmless.

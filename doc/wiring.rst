@@ -1,5 +1,5 @@
-Wiring resistance of the drawn core
-===================================
+Wiring resistance of the drawn macro
+====================================
 
 The extraction of the core is capacitance only, so the resistances that matter are worked out
 from the drawn shapes instead. The source return of M1 and M1a carries about 10.6 mA of both
@@ -121,6 +121,52 @@ dn: bus, Metal3 and Metal4, 1.5 um wide                0.0682
 The two inputs differ because the ``gmn`` track lies one track higher in the band than ``gmp``,
 so the Metal2 risers to it are longer and the path across its bottom plate is shorter. In both,
 the unit stack is the largest part, and the 24 contacts to poly are the largest part of it.
+
+Source return of the replicas
+-----------------------------
+
+The bias generators copy M1 and M1a through replicas whose sources must sit where the core's
+sources sit. At tt the window of the IIP3 gain loses 1 dB for about 14 mV of auxiliary gate
+drive, and M1a's current moves about 2 % per mV, so the macro holds the drop from the core's
+source-return band to each replica source under 3 mV with the currents that flow there.
+
+The macro's VSS pin is the band itself, continued in TopMetal2 down to the macro's bottom edge,
+177 um wide. Each bias block has a TopMetal2 line of its own from its vss pin to the band's left
+end, which carries only that block's bias current: down from the pin, across to the channel
+between the leaves and the core, down the channel and onto the band (lna_bias_main 4 um wide,
+lna_bias_aux 3.8 um wide). The enable logic has a third line, which no replica shares. Inside each
+bias block, the replica's footer (lna_bias_main) or source (lna_bias_aux) has its own rail and via
+stack up to the block's vss pin, and the other branches of the block join it only in the pin.
+
+The currents are the largest of the five corners in the operating-point record (``make op``, all
+at ff_hot): 763.5 uA through lna_bias_main's pin (450 uA of it in the main replica's footer) and
+145.1 uA through lna_bias_aux's (23.1 uA of it in the auxiliary replica). The line is counted as
+its squares of TopMetal2 in series, each piece from end to end, so its corners count twice. Each
+leaf's script works out its own part from its pin to the replica's source stripes and writes it
+into the leaf's sidecar (``build/gds/LEAF.json``), and the macro's script adds the line. Both print
+their figures every time they draw, and stop with an error above their limits (1.5 mV in
+lna_bias_main, 1.0 mV in lna_bias_aux, 3 mV from the band). To print them, run::
+
+    make layout
+
+The figures below were printed by ``make layout`` on the present layout.
+
+=====================================================  ==========  ==========
+Path and part                                          mV          Limit
+=====================================================  ==========  ==========
+M1r: line, 59.5 squares of TopMetal2 at 763.5 uA       0.500
+M1r: lna_bias_main, pin to the footer MFR, 0.283 ohm   0.130
+**M1r, band to replica source**                        **0.630**   under 3
+M1c: line, as for M1r                                  0.500
+M1c: lna_bias_main, pin to the footer MFC, 0.775 ohm   0.092
+**M1c, band to replica source**                        **0.592**   under 3
+M1a replica: line, 43.4 squares at 145.1 uA            0.069
+M1a replica: lna_bias_aux, pin to source, 0.443 ohm    0.011
+**M1a replica, band to replica source**                **0.080**   under 3
+=====================================================  ==========  ==========
+
+The current in the main replica's footer itself makes the 2 mV that its schematic allows for,
+which is part of the circuit and not of the wiring.
 
 Not counted
 -----------

@@ -1,4 +1,4 @@
-# KLayout LVS of the drawn core
+# KLayout LVS of the drawn blocks
 import argparse
 import os
 import pathlib
@@ -38,16 +38,52 @@ BODIES = {
     "sg13_hv_pmos": ("vdd", WELL),
 }
 
-# drawn cells that the schematic leaves out by design: name, count, nets, model and parameters, reason
+# drawn cells that each block's schematic leaves out by design: name, count, nets, model and parameters, reason
 # A tap is written with the area and perimeter of the kit's ptap1 and ntap1 symbols, so that a tap
 # missing from the layout or added to it changes the summed area that the deck compares.
-DRAWN_ONLY = [
-    ("RPTAPA", 15, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source return of the array"),
-    ("RPTAPS", 13, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source rail of the switch row"),
-    ("RNTAP", 1, "vdd well", "ntap1 A=10p P=22u", "well tap of the PMOS charge legs"),
-    ("MDUMMY", 2, "vss vss vss sub!", "sg13_lv_nmos w=36u l=0.25u ng=8",
-     "dummy M1a unit at each end of the array, every terminal on vss"),
-]
+DRAWN_ONLY = {
+    "lna_core": [
+        ("RPTAPA", 15, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source return of the array"),
+        ("RPTAPS", 13, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source rail of the switch row"),
+        ("RNTAP", 1, "vdd well", "ntap1 A=10p P=22u", "well tap of the PMOS charge legs"),
+        ("MDUMMY", 2, "vss vss vss sub!", "sg13_lv_nmos w=36u l=0.25u ng=8",
+         "dummy M1a unit at each end of the array, every terminal on vss"),
+    ],
+    "lna_bias_main": [
+        ("RPTAPR", 13, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source rail of the reference"),
+        ("RPTAPF", 1, "vss sub!", "ptap1 A=10p P=22u", "substrate tap under the main replica's footer"),
+        ("RNTAP", 20, "vdd well", "ntap1 A=10p P=22u", "well taps under both vdd rails of the PMOS mirror"),
+        ("MDUMMYP", 4, "vdd vdd vdd well", "sg13_lv_pmos w=8u l=1u ng=2",
+         "dummy at each end of both mirror rows, every terminal on vdd"),
+        ("MDUMMYR", 2, "rf rf rf sub!", "sg13_lv_nmos w=2.87u l=0.13u ng=2",
+         "dummy of M1's fingers at each side of M1r, every terminal on its source"),
+    ],
+    "lna_bias_aux": [
+        ("RPTAPG", 2, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source rail of the NMOS row"),
+        ("RPTAPR", 1, "vss sub!", "ptap1 A=10p P=22u", "substrate tap under the replica's own source rail"),
+        ("RNTAP", 2, "vdd well", "ntap1 A=10p P=22u", "well taps of the PMOS row, on its vdd rail and beside it"),
+        ("MDUMMYPA", 2, "hv hv hv well", "sg13_lv_pmos w=4u l=1u ng=1",
+         "dummy finger at each end of the XMPA0 and XMPA1 row, every terminal on hv"),
+        ("MDUMMYPR", 2, "vdd vdd vdd well", "sg13_lv_pmos w=5u l=0.5u ng=1",
+         "dummy finger at each end of the XMPR0 and XMPR1 row, every terminal on vdd"),
+        ("MDUMMYNR", 2, "vss vss vss sub!", "sg13_lv_nmos w=5u l=1u ng=1",
+         "dummy finger at each end of the XMNR0 and XMNR1 row, every terminal on vss"),
+        ("MDUMMYAR", 2, "vss vss vss sub!", "sg13_lv_nmos w=9u l=0.25u ng=2",
+         "dummy fingers of M1a's size at each side of the replica XM1AR, every terminal on vss"),
+    ],
+    "lna_enable": [
+        ("RPTAPV", 7, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the vss rail"),
+        ("RNTAPV", 3, "vdd well", "ntap1 A=10p P=22u", "well taps under the vdd rail"),
+    ],
+}
+
+# A bent rppd as the kit's deck reads it: the deck takes a bent PCell's length from its head
+# segment's shortest edge plus w, which is more than the PCell's l, and it gives the resistor that
+# perimeter parameter. The schematic keeps the PCell's l, which the model and Magic's LVS read as
+# drawn, so the reference gives the deck's reading of that one drawn PCell (w=0.5u l=30.5u b=7).
+DECK_READS = {
+    ("lna_enable", "xr1"): {"l": "31.52u", "ps": "0.18u"},
+}
 
 # the deck's own verdict lines, and its messages as the database text holds them
 MATCH = "Congratulations! Netlists match."
@@ -101,7 +137,18 @@ def read_subckts(schematic):
     return subckts
 
 
-def flatten(subckts, name, nets, path, out):
+# tops that are assembled from drawn blocks, each of which draws its PMOS in one n-well of its own
+ASSEMBLED = {"lna_macro"}
+
+
+def well_of(top, path):
+    """The n-well net of a PMOS device at this instance path."""
+    if top.lower() in ASSEMBLED and "." in path:
+        return f"{path.split('.', 1)[0]}.{WELL}"
+    return WELL
+
+
+def flatten(subckts, name, nets, path, out, top):
     """The devices of one subcircuit call as CDL lines, with nets named from the top."""
     elements = subckts[name][1]
     for number, fields in elements:
@@ -113,18 +160,54 @@ def flatten(subckts, name, nets, path, out):
             if len(terminals) != count:
                 raise ValueError(f"line {number}: {fields[0]} has {len(terminals)} nets, {model} takes {count}")
             supply, body = BODIES.get(model, (None, None))
-            if body and terminals[-1] == supply:
-                terminals[-1] = body
-            out.append(" ".join([prefix + path + fields[0]] + terminals + fields[model_index:]))
+            if body and terminals[-1].lower() == supply:
+                terminals[-1] = well_of(top, path) if body == WELL else body
+            values = fields[model_index + 1:]
+            comment = next((index for index, value in enumerate(values) if value.startswith(";")), len(values))
+            values, comment = values[:comment], values[comment:]
+            reads = DECK_READS.get((name, fields[0].lower()))
+            if reads:
+                values = [value for value in values if value.split("=")[0].lower() not in reads]
+                values += [f"{key}={value}" for key, value in reads.items()]
+            out.append(" ".join([prefix + path + fields[0]] + terminals + [fields[model_index]] + values + comment))
         elif model in subckts:
             if model_index != len(fields) - 1:
                 raise ValueError(f"line {number}: {fields[0]} passes parameters to {model}")
             inner = subckts[model][0]
             if len(terminals) != len(inner):
                 raise ValueError(f"line {number}: {fields[0]} has {len(terminals)} nets, {model} takes {len(inner)}")
-            flatten(subckts, model, dict(zip((port.lower() for port in inner), terminals)), path + fields[0] + ".", out)
+            flatten(subckts, model, dict(zip((port.lower() for port in inner), terminals)), path + fields[0] + ".", out,
+                    top)
         else:
             raise ValueError(f"line {number}: {fields[0]} calls {model}, which is neither a kit model nor a subcircuit")
+
+
+def drawn_only(subckts, top):
+    """Drawn-only cells of a top: its own list, or for an assembled top those of each block it places."""
+    if top in DRAWN_ONLY:
+        return DRAWN_ONLY[top]
+    if top.lower() not in ASSEMBLED:
+        raise ValueError(f"layout/klayout_lvs.py lists no drawn-only cells for {top}")
+    cells = []
+    for number, fields in subckts[top.lower()][1]:
+        block = fields[-1]
+        if block not in DRAWN_ONLY:
+            raise ValueError(f"line {number}: {fields[0]} places {block}, which has no drawn-only list")
+        inner = [port.lower() for port in subckts[block.lower()][0]]
+        outer = dict(zip(inner, fields[1:-1]))
+        for name, count, nets, model, reason in DRAWN_ONLY[block]:
+            mapped = []
+            for net in nets.split():
+                if net == SUBSTRATE:
+                    mapped.append(net)
+                elif net == WELL:
+                    mapped.append(f"{fields[0]}.{WELL}")
+                elif net.lower() in outer:
+                    mapped.append(outer[net.lower()])
+                else:
+                    mapped.append(f"{fields[0]}.{net}")
+            cells.append((f"{name}_{fields[0]}_", count, " ".join(mapped), model, f"{block}: {reason}"))
+    return cells
 
 
 def reference(schematic, top):
@@ -132,15 +215,16 @@ def reference(schematic, top):
     subckts = read_subckts(schematic)
     if top.lower() not in subckts:
         raise ValueError(f"{schematic} has no subcircuit {top}")
+    extra = drawn_only(subckts, top)
     ports = subckts[top.lower()][0]
     out = [f"* written by make klayout-lvs (layout/klayout_lvs.py) from {schematic}, top {top}",
            f".subckt {top} {' '.join(ports)}"]
 
     # the schematic, its bodies on the kit's substrate and well nets
-    flatten(subckts, top.lower(), {port.lower(): port for port in ports}, "", out)
+    flatten(subckts, top.lower(), {port.lower(): port for port in ports}, "", out, top)
 
     # drawn cells that the schematic leaves out
-    for name, count, nets, model, reason in DRAWN_ONLY:
+    for name, count, nets, model, reason in extra:
         out.append(f"* {reason}")
         out += [f"{name}{index} {nets} {model}" for index in range(1, count + 1)]
     out.append(f".ends {top}")
@@ -201,7 +285,7 @@ def summary(lvsdb):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run the kit's KLayout LVS deck on the drawn core")
+    parser = argparse.ArgumentParser(description="Run the kit's KLayout LVS deck on one drawn block")
     parser.add_argument("--gds", default="build/gds/lna_core.gds")
     parser.add_argument("--schematic", default="circuits/lna_core.spice")
     parser.add_argument("--top", default="lna_core")

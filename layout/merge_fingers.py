@@ -54,16 +54,22 @@ def finger_counts(paths):
     return counts
 
 
-def fingers_per_device(counts, model, length, width):
-    for known_model, known_length, known_width, ng in counts:
-        if known_model == model and abs(known_length - length) < 1e-9 and abs(known_width - width) <= 0.01 * known_width:
-            return ng
-    raise ValueError(f"no schematic instance of {model} with l={length * 1e6:g}u and fingers of {width * 1e6:g}u")
+def fingers_per_device(counts, model, length, width, total):
+    """Fingers per merged device: the largest schematic finger count of this size that divides the total.
+
+    Two instances can share a finger size with different counts (a footer of 2 and one of 32 fingers),
+    so the count of the whole parallel group picks between them. A group that none divides, such as
+    the dummies at a row's ends, becomes one device."""
+    sizes = sorted({ng for known_model, known_length, known_width, ng in counts
+                    if known_model == model and abs(known_length - length) < 1e-9
+                    and abs(known_width - width) <= 0.01 * known_width}, reverse=True)
+    if not sizes:
+        raise ValueError(f"no schematic instance of {model} with l={length * 1e6:g}u and fingers of {width * 1e6:g}u")
+    return next((size for size in sizes if total % size == 0), total)
 
 
 def merge(lines, counts):
-    groups = collections.OrderedDict()
-    current = {}
+    fingers = collections.OrderedDict()
     output = []
     for number, line in enumerate(lines, 1):
         if line.startswith("+"):
@@ -77,43 +83,51 @@ def merge(lines, counts):
         if params.get("ng", "1") != "1" or "m" in params:
             raise ValueError(f"line {number}: {name} already has ng or m")
         base = (model, gate, bulk, frozenset((drain, source)), params["l"], params.get("pre_layout", "0"), params["w"])
-        key = current.get(base)
-        if key is None or groups[key]["count"] == groups[key]["size"]:
-            key = base + (number,)
-            current[base] = key
-            size = fingers_per_device(counts, model, value(params["l"]), value(params["w"]))
-            groups[key] = {"name": name, "drain": drain, "source": source, "width": 0.0, "count": 0, "size": size,
-                           "area": collections.Counter(), "perimeter": collections.Counter()}
-            output.append(key)
-        group = groups[key]
-        group["width"] += value(params["w"])
-        group["count"] += 1
-        group["area"][drain] += value(params["ad"])
-        group["area"][source] += value(params["as"])
-        group["perimeter"][drain] += value(params["pd"])
-        group["perimeter"][source] += value(params["ps"])
+        if base not in fingers:
+            fingers[base] = []
+            output.append(base)
+        fingers[base].append((name, drain, source, params))
+
+    # split each parallel group into devices of the schematic's finger count
+    groups = {}
+    for base, members in fingers.items():
+        model, length, width = base[0], value(base[4]), value(base[6])
+        size = fingers_per_device(counts, model, length, width, len(members))
+        groups[base] = []
+        for start in range(0, len(members), size):
+            chunk = members[start:start + size]
+            group = {"name": chunk[0][0], "drain": chunk[0][1], "source": chunk[0][2], "width": 0.0,
+                     "count": len(chunk), "area": collections.Counter(), "perimeter": collections.Counter()}
+            for _, drain, source, params in chunk:
+                group["width"] += value(params["w"])
+                group["area"][drain] += value(params["ad"])
+                group["area"][source] += value(params["as"])
+                group["perimeter"][drain] += value(params["pd"])
+                group["perimeter"][source] += value(params["ps"])
+            groups[base].append(group)
 
     # write each group as one device
-    text = []
+    text, devices = [], 0
     for item in output:
         if isinstance(item, str):
             text.append(item)
             continue
-        group = groups[item]
         model, gate, bulk, _, length, pre_layout = item[:6]
-        drain, source = group["drain"], group["source"]
-        if drain == source:
-            area_d = area_s = group["area"][drain] / 2
-            perim_d = perim_s = group["perimeter"][drain] / 2
-        else:
-            area_d, area_s = group["area"][drain], group["area"][source]
-            perim_d, perim_s = group["perimeter"][drain], group["perimeter"][source]
-        text.append(
-            f"{group['name']} {drain} {gate} {source} {bulk} {model} w={group['width'] * 1e6:.6g}u l={length} "
-            f"ng={group['count']} ad={area_d * 1e12:.6g}p as={area_s * 1e12:.6g}p "
-            f"pd={perim_d * 1e6:.6g}u ps={perim_s * 1e6:.6g}u pre_layout={pre_layout}"
-        )
-    return text, sum(group["count"] for group in groups.values()), len(groups)
+        for group in groups[item]:
+            drain, source = group["drain"], group["source"]
+            if drain == source:
+                area_d = area_s = group["area"][drain] / 2
+                perim_d = perim_s = group["perimeter"][drain] / 2
+            else:
+                area_d, area_s = group["area"][drain], group["area"][source]
+                perim_d, perim_s = group["perimeter"][drain], group["perimeter"][source]
+            text.append(
+                f"{group['name']} {drain} {gate} {source} {bulk} {model} w={group['width'] * 1e6:.6g}u l={length} "
+                f"ng={group['count']} ad={area_d * 1e12:.6g}p as={area_s * 1e12:.6g}p "
+                f"pd={perim_d * 1e6:.6g}u ps={perim_s * 1e6:.6g}u pre_layout={pre_layout}"
+            )
+            devices += 1
+    return text, sum(len(members) for members in fingers.values()), devices
 
 
 def main():

@@ -1,4 +1,4 @@
-# lna_core layout plot
+# layout plot of one drawn cell
 import sys
 
 import gdstk
@@ -27,8 +27,11 @@ LAYERS = [
 
 def main():
     source, target = sys.argv[1], sys.argv[2]
+    name = sys.argv[3] if len(sys.argv) > 3 else "lna_core"
     library = gdstk.read_gds(source)
-    top = next(cell for cell in library.top_level() if cell.name == "lna_core")
+    top = next((cell for cell in library.top_level() if cell.name == name), None)
+    if top is None:
+        sys.exit(f"plot_layout: {source} has no top cell {name}")
 
     # flatten once and sort polygons by layer
     polygons = top.get_polygons()
@@ -40,7 +43,7 @@ def main():
                                                label=name))
 
     # port names
-    for label in top.labels:
+    for label in (label for label in top.labels if label.texttype == 2):
         axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center", color="black")
 
     (x0, y0), (x1, y1) = top.bounding_box()

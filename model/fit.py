@@ -146,9 +146,12 @@ def wiring(capacitors):
 
 
 def macro():
-    """The macro's own subcircuit, without its includes, which signoff's netlist replaces."""
-    text = (ROOT / "circuits" / "tinsel_front.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
+    """The macro's own subcircuits, without their includes, which signoff's netlist replaces."""
+    lines = []
+    for name in ("lna_macro.spice", "tinsel_front.spice"):
+        text = (ROOT / "circuits" / name).read_text()
+        lines += [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
 
 
 def fixture(suffix, dut, etone="etone"):
@@ -194,7 +197,7 @@ def bias_deck(env):
 {quiet(env, "0")}.options gmin=1e-15
 .control
 op
-print v(xdut.vbm) v(xdut.vba) v(xdut.vcas) v(xdut.xcore.dp) v(outp) v(vdd)
+print v(xdut.xmacro.vbm) v(xdut.xmacro.vba) v(xdut.xmacro.vcas) v(xdut.xmacro.xcore.dp) v(outp) v(vdd)
 .endc
 .end
 """
@@ -421,10 +424,10 @@ def wake_tau(folder):
 def operating_point(env, folder):
     log = ngspice(folder, "bias", bias_deck(env))
     return Bias(
-        vbm=printed(log, "v(xdut.vbm)"),
-        vba=printed(log, "v(xdut.vba)"),
-        vcas=printed(log, "v(xdut.vcas)"),
-        vdp=printed(log, "v(xdut.xcore.dp)"),
+        vbm=printed(log, "v(xdut.xmacro.vbm)"),
+        vba=printed(log, "v(xdut.xmacro.vba)"),
+        vcas=printed(log, "v(xdut.xmacro.vcas)"),
+        vdp=printed(log, "v(xdut.xmacro.xcore.dp)"),
         vout=printed(log, "v(outp)"),
         vdd=printed(log, "v(vdd)"),
     )

@@ -271,6 +271,13 @@ def test_follower_is_found_by_its_connections_in_an_extracted_form():
     assert "X17 vdd loop_gate vba vss sg13_lv_nmos w=10u l=1u ng=2 ad=1p as=1p" in text
 
 
+def test_follower_is_found_with_its_diffusions_in_either_order():
+    swapped = CELL.replace("XMS vdd w vba vss", "XMS vba w vdd vss")
+    text, name = loopgain.broken_cell(swapped)
+    assert name == "XMS"
+    assert "XMS vba loop_gate vdd vss sg13_lv_nmos w=10u l=1u ng=2" in text
+
+
 @pytest.mark.parametrize(
     "edit, cause",
     [
@@ -285,11 +292,20 @@ def test_broken_cell_fails_without_exactly_one_follower(edit, cause):
 
 
 def test_broken_macro_replaces_the_bias_aux_instance():
-    text = loopgain.broken_macro((ROOT / "circuits" / "tinsel_front.spice").read_text())
-    ports, _, body = loopgain.subcircuit(text, "tinsel_front_loop")
+    text = loopgain.broken_macro((ROOT / "circuits" / "lna_macro.spice").read_text(), name="lna_macro",
+                                 new_name="lna_macro_loop")
+    ports, _, body = loopgain.subcircuit(text, "lna_macro_loop")
     assert ports[-2:] == ["loop_drv", "loop_gate"]
     assert "XBA vbm vcas vba VDD enable_b VSS loop_drv loop_gate lna_bias_aux_loop" in body
     assert not any("include" in line for line in body)
+
+
+def test_broken_front_carries_the_broken_macro():
+    text = loopgain.broken_macro((ROOT / "circuits" / "tinsel_front.spice").read_text(), cell="lna_macro",
+                                 new_cell="lna_macro_loop")
+    ports, _, body = loopgain.subcircuit(text, "tinsel_front_loop")
+    assert ports[-2:] == ["loop_drv", "loop_gate"]
+    assert "XMACRO RFIP RFIN OUTP OUTN IBIAS EN VDD VSS loop_drv loop_gate lna_macro_loop" in body
 
 
 def test_template_is_filled_completely():

@@ -241,7 +241,7 @@ def mos_devices(folder):
 
 
 def net_name(net):
-    return "vss" if net == "0" else net.removeprefix("xdut.").removeprefix("xcore.")
+    return "vss" if net == "0" else net.removeprefix("xdut.").removeprefix("xmacro.").removeprefix("xcore.")
 
 
 def device_label(cell, name, nets):

@@ -7,7 +7,6 @@ import csv
 import dataclasses
 import datetime
 import fcntl
-import math
 import os
 import re
 import shutil
@@ -102,24 +101,9 @@ def cin(unit):
     return tuple(edits)
 
 
-def reference(width, fingers):
-    return tuple(Edit("circuits/lna_bias_main.spice", f"{name} sg13_lv_nmos w=18u l=0.13u ng=6",
-                      f"{name} sg13_lv_nmos w={width} l=0.13u ng={fingers}")
-                 for name in ("XMI di ni si vss", "XMN dn ni sn vss"))
-
-
-def diode(width):
-    return tuple(Edit("circuits/lna_bias_main.spice", f"{name} sg13_lv_pmos w=91.6u", f"{name} sg13_lv_pmos w={width}")
-                 for name in ("XMP0 pg pg vdd vdd", "XMP2 vcas pg vdd vdd"))
-
-
 def tune(side):
     return tuple(Edit("circuits/lna_load.spice", f"{name} vss cap_cmim w=40.5u l=40.5u", f"{name} vss cap_cmim w={side} l={side}")
                  for name in ("XCTP outp", "XCTN outn"))
-
-
-def loop_cap(side):
-    return (Edit("circuits/lna_bias_aux.spice", "XCW w vss cap_cmim w=36.5u l=36.5u", f"XCW w vss cap_cmim w={side} l={side}"),)
 
 
 def rbm(length):
@@ -129,26 +113,18 @@ def rbm(length):
     return tuple(edits)
 
 
-def aux_mirror(width):
-    return (Edit("circuits/lna_bias_aux.spice", "XMPA1 w pa hv vdd sg13_lv_pmos w=16u", f"XMPA1 w pa hv vdd sg13_lv_pmos w={width}"),)
-
-
 # Cin keeps the tree's two units a side, each scaled to the same total area as one device of the
 # old single-unit side: 51.6u for 73u, 63.2u for 89.4u and 81.65u for 115.5u.
+# The levers of the bias blocks (the main mirror's diode, the reference pair, the auxiliary mirror
+# and the loop capacitor) were dropped once those blocks were drawn, because their layouts draw the
+# devices as interdigitated units that an edit of one size cannot rescale.
 VARIANTS = (
     Variant("chosen", "The design in the tree", (), wake=True),
-    Variant("previous", "Previous design: Cin 8 pF, MI and MN 6u, MP0 and MP2 96u, Ctune 39.7u, XCW 26u",
-            cin("51.6u") + reference("6u", 2) + diode("96u") + tune("39.7u") + loop_cap("26u"), wake=True),
     Variant("cin_8p", "Cin 8 pF, two 51.6u units a side", cin("51.6u")),
     Variant("cin_12p", "Cin 12 pF, two 63.2u units a side", cin("63.2u")),
     Variant("cin_20p", "Cin 20 pF, two 81.65u units a side (each over MIM.g)", cin("81.65u"), wake=True),
     Variant("rbm_9k6", "Rbm 9.6 kohm (l=37u)", rbm("37u"), wake=True),
-    Variant("main_current_less", "MP0 and MP2 96u, 400 uA into the main replica", diode("96u")),
-    Variant("main_current_more", "MP0 and MP2 87.2u, 440 uA into the main replica", diode("87.2u")),
     Variant("tank_900", "Ctune 2.36 pF (39.7u), tank peak near 895 MHz", tune("39.7u")),
-    Variant("reference_narrow", "MI and MN 6u in 2 fingers, 16 uA/um", reference("6u", 2)),
-    Variant("aux_less", "XMPA1 14u, auxiliary mirror 10:3.5", aux_mirror("14u")),
-    Variant("aux_more", "XMPA1 18u, auxiliary mirror 10:4.5", aux_mirror("18u")),
 )
 
 

@@ -264,8 +264,8 @@ def is_mos(fields):
 
 
 def follower(ports, body, drain="vdd", gate="w", source="vba"):
-    """Index in body of the one NMOS with drain on the drain port, gate on the gate net and
-    source on the source port, however it is named."""
+    """Index in body of the one NMOS between the drain and source ports with its gate on the gate
+    net, however it is named. An extractor may write the two diffusions in either order."""
     lowered = [port.lower() for port in ports]
     for port in (drain, source):
         if port not in lowered:
@@ -276,7 +276,7 @@ def follower(ports, body, drain="vdd", gate="w", source="vba"):
         if not is_mos(fields) or "nmos" not in fields[5].lower():
             continue
         d, g, s = (net.lower() for net in fields[1:4])
-        if d == drain and s == source:
+        if {d, s} == {drain, source}:
             near.append(fields[0])
             if g == gate:
                 matches.append(index)

@@ -28,15 +28,15 @@ DRIFT = (2.5e-6, 2.6e-6)
 TONES = (250e-9, 350e-9)
 
 # bias blocks and the instances they hold in the macro
-BLOCKS = {"lna_bias_main": "xdut.xbm", "lna_bias_aux": "xdut.xba"}
+BLOCKS = {"lna_bias_main": "xdut.xmacro.xbm", "lna_bias_aux": "xdut.xmacro.xba"}
 SWITCH_GATES = {"en", "enb"}
 
 # one half of the core
-CORE_NODES = [("dp", "xdut.xcore.dp"), ("dn", "xdut.xcore.dn"), ("outp", "outp")]
+CORE_NODES = [("dp", "xdut.xmacro.xcore.dp"), ("dn", "xdut.xmacro.xcore.dn"), ("outp", "outp")]
 CORE_DEVICES = [
-    ("M1", "xdut.xcore.xgm.xm1p1", "nmos"),
-    ("M1a", "xdut.xcore.xgm.xm1ap1", "nmos"),
-    ("M2", "xdut.xcore.xcas.xm2p1", "nmos"),
+    ("M1", "xdut.xmacro.xcore.xgm.xm1p1", "nmos"),
+    ("M1a", "xdut.xmacro.xcore.xgm.xm1ap1", "nmos"),
+    ("M2", "xdut.xmacro.xcore.xcas.xm2p1", "nmos"),
 ]
 
 
@@ -75,7 +75,7 @@ def block_contents(block, snap):
 
 def probes(snap):
     """Labels, ngspice vectors and kinds of every figure in the table."""
-    rows = [("VBM", "v(xdut.vbm)", "node"), ("VCAS", "v(xdut.vcas)", "node"), ("VBA", "v(xdut.vba)", "node")]
+    rows = [("VBM", "v(xdut.xmacro.vbm)", "node"), ("VCAS", "v(xdut.xmacro.vcas)", "node"), ("VBA", "v(xdut.xmacro.vba)", "node")]
     rows.append(("IBIAS pin", "v(ibias)", "node"))
     rows += [(name, f"v({net})", "node") for name, net in CORE_NODES]
     devices = [(name, path, kind) for name, path, kind in CORE_DEVICES]

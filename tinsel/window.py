@@ -68,7 +68,7 @@ def simulate(corner, vba, folder, snap):
 
 def replica(corner, folder, snap):
     """VBA that lna_bias_aux sets in the macro, from a settled transient at rest."""
-    rows = [("VBA", "v(xdut.vba)", "node"), ("IDD", "i(vdd)", "supply")]
+    rows = [("VBA", "v(xdut.xmacro.vba)", "node"), ("IDD", "i(vdd)", "supply")]
     _, result = op.simulate(corner, False, rows, folder / "replica", snap)
     return result["VBA"]
 

@@ -25,9 +25,10 @@ absolute maximum ratings, results at every corner and the main curves.
 ```
 
 The core (`lna_core`) contains lna_gm, lna_cascode, lna_feedback and lna_switch. The bias
-blocks, the enable logic and the load tanks sit beside it. The load coils are lumped models
-(an ideal 12 nH in series with 6.79 ohm, a Q of 10 at 900 MHz), which are the only ideal
-elements in the macro.
+blocks and the enable logic are drawn beside it, and `lna_macro` places the four drawn blocks
+and wires them into the hard macro. The load tanks stay outside the macro: `tinsel_front` is
+lna_macro with lna_load. The load coils are lumped models (an ideal 12 nH in series with
+6.79 ohm, a Q of 10 at 900 MHz), which are the only ideal elements.
 
 ## Results
 
@@ -188,7 +189,8 @@ by the wakeup bench at every corner, which fails a wake whose output envelope, r
 | lna_bias_aux | `circuits/lna_bias_aux.spice` | Tap of the main density mirrored into a cascoded replica of one M1a unit, which makes VBA through a follower; a feedback loop with its dominant pole on node w |
 | lna_enable | `circuits/lna_enable.spice` | EN buffers and the one-shot that makes pre on each rising edge, reset while EN is low |
 | lna_load | `circuits/lna_load.spice` | Lumped coil and cap_cmim tuning capacitor per side |
-| tinsel_front | `circuits/tinsel_front.spice` | The macro |
+| lna_macro | `circuits/lna_macro.spice` | The drawn hard macro: lna_core, both bias blocks and lna_enable |
+| tinsel_front | `circuits/tinsel_front.spice` | lna_macro with lna_load, as every bench instantiates it |
 
 Every size has its reason beside the device. `make sizes` prints the operating point behind
 each transconductor, cascode and replica size from the gm/ID tables that `make tables` builds
@@ -247,6 +249,72 @@ commit 982a7fa, `doc/fingers.csv`):
 Each is far under signoff's 30 minutes a run. On the first layout, with the former gear
 10 ps two-tone deck, the finger-by-finger runs took 888, 507 and 1073 s, which is why the
 sign-off runs the merged netlist.
+
+## The drawn macro
+
+![Layout of lna_macro](doc/lna_macro_layout.png)
+
+`layout/lna_macro.py` reads the four drawn leaves (`layout/lna_core.py`, `lna_bias_main.py`,
+`lna_bias_aux.py` and `lna_enable.py`, each a gdstk script of the kit's PCells) and assembles
+`build/gds/lna_macro.gds`, 578.1 by 251.5 um (145,420 um2). The core sits on the right. The enable
+logic, lna_bias_main and lna_bias_aux stand in a column on its left, top to bottom, with their
+replicas at the side nearest the core's transconductor row. A channel between the column and the
+core carries VBM, VCAS, VBA and the enable nets on Metal4. `make lef` writes the abstract
+`build/lef/lna_macro.lef` (CLASS BLOCK, each pin on its own net's metal, every metal level
+obstructed elsewhere), and `make macro-png` draws the picture above. Neither the GDS nor the
+LEF is committed.
+
+| Pin | Edge | Metal | Box (um) |
+|---|---|---|---|
+| RFIP | top | TopMetal2 | 361.72, 248.54 to 371.72, 251.54 |
+| RFIN | top | TopMetal2 | 437.92, 248.54 to 447.92, 251.54 |
+| OUTP | bottom | Metal4 | 290.82, 0 to 296.82, 3 |
+| OUTN | bottom | Metal4 | 512.82, 0 to 518.82, 3 |
+| VSS | bottom | TopMetal2 | 318.34, 0 to 491.30, 3 |
+| IBIAS | left | Metal3 | 0, 124.68 to 3, 125.68 |
+| EN | left | Metal3 | 0, 211.98 to 3, 212.98 |
+| VDD | left | TopMetal2 | 0, 10 to 3, 90 |
+
+The origin is the lower left corner. VSS is the core's source-return band continued in
+TopMetal2 down to the bottom edge, and VDD a TopMetal2 strap up the left edge, so the SoC's grid
+can land on both in top metal.
+
+The leaves are drawn with the matching their circuits need. lna_bias_main draws the PMOS mirror
+(MP0, MP1A to MP1D, MP2) in two rows of units, each row symmetric about its centre with dummies
+at its ends, MI with MN and MIC with MNC as interdigitated pairs, and the replica M1r in M1's own
+1.435 um fingers under M2r with a dummy on each side. lna_bias_aux draws the 10:4 mirror
+(MPA0 and MPA1) interdigitated in 4 um fingers with dummies, the turning mirrors as pairs and
+the replica in one M1a unit's own fingers under its cascode with dummies. lna_enable draws the
+buffers and the one-shot with its bent delay rppd and cap_cmim.
+
+| Block | Size (um) | Fingers merged | Row of its own configuration | Worst, margin |
+|---|---|---|---|---|
+| lna_core | 346.6 x 210.7 | 345 into 51 | core_gain (ac) | 16.33 dB at ss_hot, 6.33 dB |
+| lna_bias_main | 185.5 x 74.7 | 298 into 20 | bias_main_nf (noise) | 4.407 dB at ss_hot, 0.59 dB |
+| lna_bias_aux | 105.9 x 46.0 | 61 into 16 | bias_aux_ds_gain (dsgain, tt) | 8.29 dB, 2.29 dB |
+| lna_enable | 81.2 x 56.6 | 26 into 26 | enable_wake (wakeup) | 511.1 ns at ss_cold, 489 ns |
+| lna_macro (flat) | 578.1 x 251.5 | 730 into 112 | macro_function (wakeup) | 15.41 dB at ss_hot, 5.41 dB |
+
+Each leaf's configuration judges its one row with the other blocks as schematics, and
+`signoff/lna_macro.toml` judges the macro extracted flat, with the wiring between its blocks.
+drc, lvs and pex pass on every leaf and on the macro, and lef on the macro. `make klayout-lvs`
+matches every leaf and the macro with the kit's KLayout deck as well.
+
+The replicas must sit where the core's sources sit: at tt the window of the IIP3 gain loses
+1 dB for about 14 mV of auxiliary gate drive. Each bias block reaches the core's source-return
+band on a TopMetal2 line of its own that carries only its bias current, and `make layout` works
+out the drop from the band to each replica source from the drawn shapes and stops above 3 mV:
+0.63 mV to M1r, 0.59 mV to the VCAS replica M1c and 0.08 mV to the M1a replica
+(`doc/wiring.rst`). On the flat macro at tt (`make macro-compare`), the IIP3 is 19.09 dBm and the
+IIP3 gain over the grounded auxiliary 7.90 dB, against 19.08 dBm and 7.86 dB with the four leaves
+extracted one by one. `benches/dsgain_flat.py` makes the grounded copy from the flat netlist by
+joining its net vba to VSS, because the flat macro has no blocks left to assemble it from.
+
+One wakeup at ss_cold on the flat macro, one thread, with one other run beside it: 106 s on the
+merged netlist and 716 s finger by finger, 523.3 against 530.0 ns and 16.53 against 16.17 dB
+of tone gain (`signoff sim signoff/lna_macro.toml wakeup --corner ss_cold -j 1` on the tree
+that became commit COMMIT_R23, and the same on a copy of the configuration without its
+`extracted` key).
 
 ## Getting started
 
