@@ -340,6 +340,6 @@ Review of the signed-off macro and of the plan for the conditions of use
        run toward the CI budget.
      - moderate
      - The flat macro's 730 fingers are merged into 112 devices, as the core's are. One
-       wakeup at ss_cold took 106 s on the merged netlist and 716 s finger by finger (523.3
-       against 530.0 ns, 16.53 against 16.17 dB).
+       wakeup at ss_cold took 97 s on the merged netlist and 625 s finger by finger (522.2
+       against 530.0 ns, 16.53 against 16.17 dB, on commit 57d0ba6).
      - Row macro_function (signoff/lna_macro.toml); the timed runs in the README.
