@@ -39,7 +39,7 @@ curves:
 window:
 	$(PYTHON) -m tinsel.window --jobs $(JOBS)
 
-# ac, noise, twotone and loop_aux on the extracted core over the whole grid of conditions of use
+# ac, noise, twotone and loop_aux with the drawn leaves extracted, over the whole grid of conditions of use
 crossings: extract
 	$(PYTHON) -m tinsel.crossings --jobs $(JOBS)
 
@@ -47,7 +47,8 @@ crossings: extract
 fingers: extract
 	$(PYTHON) -m tinsel.fingers --jobs $(JOBS)
 
-# noise figure, IIP3 gain, current and wake-up of the chosen design and its levers, each on an extracted copy
+# noise figure, IIP3 gain, current and wake-up of the chosen design and its levers of the core and the
+# load, each on an extracted copy
 levers: extract
 	$(PYTHON) -m tinsel.levers --jobs $(JOBS)
 

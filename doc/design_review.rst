@@ -315,7 +315,7 @@ Review of the signed-off macro and of the plan for the conditions of use
      - The macro's VSS pin is the core's source-return band continued in TopMetal2, and each
        bias block reaches the band on a TopMetal2 line of its own that carries only its bias
        current. The layout scripts work out the drop from the band to each replica source from
-       the drawn shapes and stop above 3 mV: 0.63 mV to M1r, 0.59 mV to M1c and 0.08 mV to the
+       the drawn shapes and stop above 3 mV: 0.63 mV to M1r, 0.59 mV to M1c and 0.079 mV to the
        M1a replica. The flat macro's IIP3 and IIP3 gain at tt (19.09 dBm, 7.90 dB) agree with
        the leaves' (19.08 dBm, 7.86 dB).
      - The resistance report of `make layout` (doc/wiring.rst); `make macro-compare`.

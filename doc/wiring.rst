@@ -139,8 +139,8 @@ bias block, the replica's footer (lna_bias_main) or source (lna_bias_aux) has it
 stack up to the block's vss pin, and the other branches of the block join it only in the pin.
 
 The currents are the largest of the five corners in the operating-point record (``make op``, all
-at ff_hot): 763.5 uA through lna_bias_main's pin (450 uA of it in the main replica's footer) and
-145.1 uA through lna_bias_aux's (23.1 uA of it in the auxiliary replica). The line is counted as
+at ff_hot): 763.7 uA through lna_bias_main's pin (450.2 uA of it in the main replica's footer) and
+144.2 uA through lna_bias_aux's (22.8 uA of it in the auxiliary replica). The line is counted as
 its squares of TopMetal2 in series, each piece from end to end, so its corners count twice. Each
 leaf's script works out its own part from its pin to the replica's source stripes and writes it
 into the leaf's sidecar (``build/gds/LEAF.json``), and the macro's script adds the line. Both print
@@ -154,15 +154,15 @@ The figures below were printed by ``make layout`` on the present layout.
 =====================================================  ==========  ==========
 Path and part                                          mV          Limit
 =====================================================  ==========  ==========
-M1r: line, 59.5 squares of TopMetal2 at 763.5 uA       0.500
+M1r: line, 59.5 squares of TopMetal2 at 763.7 uA       0.500
 M1r: lna_bias_main, pin to the footer MFR, 0.283 ohm   0.130
 **M1r, band to replica source**                        **0.630**   under 3
 M1c: line, as for M1r                                  0.500
 M1c: lna_bias_main, pin to the footer MFC, 0.775 ohm   0.092
 **M1c, band to replica source**                        **0.592**   under 3
-M1a replica: line, 43.4 squares at 145.1 uA            0.069
-M1a replica: lna_bias_aux, pin to source, 0.443 ohm    0.011
-**M1a replica, band to replica source**                **0.080**   under 3
+M1a replica: line, 43.4 squares at 144.2 uA            0.069
+M1a replica: lna_bias_aux, pin to source, 0.443 ohm    0.010
+**M1a replica, band to replica source**                **0.079**   under 3
 =====================================================  ==========  ==========
 
 The current in the main replica's footer itself makes the 2 mV that its schematic allows for,

@@ -5,9 +5,8 @@ import sys
 
 import gdstk
 
+from draw import METAL_NAMES as LAYER_NAMES
 from draw import ROOT, pins_of
-
-LAYER_NAMES = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1", 7: "TopMetal2"}
 
 # direction and use of each pin of lna_macro
 PINS = {

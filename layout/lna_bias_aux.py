@@ -39,7 +39,7 @@ MPR_DRAINS = ["x", "y", "y", "x", "x", "y", "y", "x"]
 MNR_DRAINS = ["y", "w"]
 
 # largest current of each device over the five corners, from the operating point record
-CURRENTS_UA = {"m1ar": 23.1, "mnr0": 24.8, "mnr1": 25.9, "mna": 62.2, "xrs": 9.1}
+CURRENTS_UA = {"m1ar": 22.8, "mnr0": 24.5, "mnr1": 25.6, "mna": 62.3, "xrs": 9.0}
 DROP_LIMIT_MV = 1.0
 
 # band of Metal3 tracks between the NMOS and PMOS rows, bottom up, and the ports at its right end

@@ -46,7 +46,7 @@ PAIR_NETS = {"mi": ("si", "di", "ni"), "mn": ("sn", "dn", "ni"),
 PAIRS = [("mi", ["mi", "mn", "mn", "mi"]), ("mic", ["mic", "mnc", "mnc", "mic", "mnc", "mic", "mic", "mnc"])]
 
 # largest footer current over the five corners, all at ff_hot (doc/op.rst), uA
-FOOTER_UA = {"mfr": 450.0, "mfc": 105.4, "mfi": 101.9, "mfn": 106.2}
+FOOTER_UA = {"mfr": 450.2, "mfc": 105.4, "mfi": 101.9, "mfn": 106.2}
 DROP_LIMIT_MV = 1.5
 
 TRACK = 1.0     # Metal3 track height

@@ -24,10 +24,13 @@ TOP_BAR = 6.0       # VDD bar above the leaves, down to the core's charge legs
 
 # vss lines, innermost first: TopMetal2 width of each and its slot on the band's left end,
 # top down, so that each line passes under the verticals of the lines inside it
+# The three slots and their two spaces fill the band's 14.8 um end, and the widest line goes to the
+# block with the most current.
 VSS_LINES = (("lna_enable", 2.6), ("lna_bias_main", 4.0), ("lna_bias_aux", 3.8))
 LINE_SPACE = 2.2
 
-# what may drop from the band to a replica source
+# replica sources whose drop from the band is held, and what may drop there
+REPLICAS = {"lna_bias_main": ("m1r", "m1c"), "lna_bias_aux": ("m1ar",)}
 REPLICA_LIMIT_MV = 3.0
 
 
@@ -292,15 +295,18 @@ def replica_drops(macro, folder):
     sheet, _, _ = kit_resistances()
     print(f"wiring: sheet resistances from {ITF}")
     rows = []
-    for leaf, line in macro.lines.items():
+    for leaf, names in REPLICAS.items():
+        line = macro.lines[leaf]
         data = sidecar(folder, leaf)
         replicas = data.get("replicas", {})
-        if not replicas:
-            continue
+        missing = [name for name in names if name not in replicas]
+        if missing or "vss_current_ua" not in data:
+            sys.exit(f"lna_macro: {leaf}'s sidecar gives no vss current or no drop for {' '.join(missing)}")
         current = data["vss_current_ua"] * 1e-6
         squares = sum(value for _, value in line["squares"])
         ohm = squares * sheet[7]
-        for name, inner in replicas.items():
+        for name in names:
+            inner = replicas[name]
             parts = [(f"{text}, {value:.2f} squares of TopMetal2 {line['width']} um wide at {current * 1e6:.1f} uA",
                       value * sheet[7] * current * 1e3) for text, value in line["squares"]]
             parts.append((f"{leaf} from its vss pin to {name}'s source, {inner['ohm']:.4f} ohm",

@@ -315,7 +315,7 @@ The replicas must sit where the core's sources sit: at tt the window of the IIP3
 1 dB for about 14 mV of auxiliary gate drive. Each bias block reaches the core's source-return
 band on a TopMetal2 line of its own that carries only its bias current, and `make layout` works
 out the drop from the band to each replica source from the drawn shapes and stops above 3 mV:
-0.63 mV to M1r, 0.59 mV to the VCAS replica M1c and 0.08 mV to the M1a replica
+0.63 mV to M1r, 0.59 mV to the VCAS replica M1c and 0.079 mV to the M1a replica
 (`doc/wiring.rst`). On the flat macro at tt (`make macro-compare` on the tree of commit 57d0ba6),
 the IIP3 is 19.09 dBm and the IIP3 gain over the grounded auxiliary 7.90 dB, against 19.08 dBm and 7.86 dB with the four leaves
 extracted one by one. `benches/dsgain_flat.py` makes the grounded copy from the flat netlist by
@@ -386,13 +386,13 @@ These are make targets whose results are committed in `doc/` with the command th
 | `make fault-model` | printed | The model bench and the IIP3 gain over the grounded auxiliary at tt, on the tree and on a copy with the planted auxiliary bias fault |
 | `make klayout-lvs` | printed | The kit's KLayout LVS deck on every drawn leaf and on the macro |
 
-On the schematic core (`make window` on commit 982a7fa), the IIP3 peaks at VBA 0.28 V at tt
-(19.7 dBm against 11.4 dBm with the auxiliary grounded), 0.35 V at ss_cold, 0.28 V at ss_hot,
-0.25 V at ff_cold and 0.18 V at ff_hot. lna_bias_aux gives 0.282, 0.387, 0.287, 0.288 and
-0.192 V there, so VBA lands within 15 mV of the peak at tt, ss_hot and ff_hot. At ff_cold the
-window has a second peak at 0.29 V (20.7 dBm), and VBA sits on it at 20.4 dBm. At ss_cold the
-peak at 0.35 V is a narrow null of IM3 (22.3 dBm, under 16 dBm 10 mV either side), and VBA sits
-37 mV above it at 12.8 dBm, below a broad second hump at 0.43 V (14.4 dBm).
+On the schematic blocks (`make window` on commit 685f92e), the IIP3 peaks at VBA 0.28 V at tt
+(19.8 dBm against 11.4 dBm with the auxiliary grounded), 0.35 V at ss_cold, 0.28 to 0.29 V at
+ss_hot, 0.25 V at ff_cold and 0.18 V at ff_hot. lna_bias_aux gives 0.282, 0.387, 0.287, 0.287
+and 0.192 V there, so VBA lands within 15 mV of the peak at tt, ss_hot and ff_hot. At ff_cold the
+window has a second peak at 0.29 V (20.8 dBm), and VBA sits on it at 20.5 dBm. At ss_cold the
+peak at 0.35 V is a narrow null of IM3 (22.7 dBm, under 15.3 dBm 10 mV either side), and VBA sits
+37 mV above it at 12.8 dBm, below a broad second hump at 0.43 V (14.3 dBm).
 
 ## The model
 
