@@ -491,8 +491,8 @@ def wiring(block):
     both = FOOTER_UA["mfc"] + FOOTER_UA["mfr"]
 
     # sum the pieces; the first TopMetal2 piece carries both replica currents
-    shared = (centre["mfc"] - pin_centre) / band
-    onward = (centre["mfr"] - centre["mfc"]) / band
+    shared = abs(centre["mfc"] - pin_centre) / band
+    onward = abs(centre["mfr"] - centre["mfc"]) / band
     rows, replicas = [], {}
     for replica, footer, tag in (("m1r", "mfr", "vss_mfr"), ("m1c", "mfc", "vss_mfc")):
         current = FOOTER_UA[footer]
