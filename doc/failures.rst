@@ -470,3 +470,15 @@ to the first such device again. The first dummy beside M1r gets 38.3 um2 on rf, 
 netlist carries about 37 um2 more junction on rf than is drawn (an estimated 40 to 60 fF). rf
 sits on the footer's few ohms, and the noise figure does not move. It is not fixed. The core's
 end dummy has the same quirk on vss, where it is harmless.
+
+The kit's PCells raced between copies of the project
+----------------------------------------------------
+
+A clean-clone ``.ci/run`` failed on the fault en_driver_polarity: its build stopped in the kit's
+PCell library with "No such file or directory: /tmp/via_stack_code_pre.py". signoff builds the
+faults of a configuration in parallel copies of the project, and the kit's library writes and
+deletes modules of fixed names in the system temporary folder each time it loads, so two PCell
+steps at once delete each other's files. The lock that serialised the step was a file in the
+copy's own build folder, which the other copies did not see. The lock is now a file in the
+system temporary folder, so one PCell step runs at a time on the machine. The run before it had
+passed only because the three builds happened not to overlap there.

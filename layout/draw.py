@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 
 import gdstk
 
@@ -220,10 +221,11 @@ def make_pcells(path, devices):
     request = path + ".json"
     with open(request, "w") as handle:
         json.dump(devices, handle, indent=1)
-    # One kit PCell run at a time, because the kit's library is not safe to load twice at once
+    # Run one kit PCell step at a time on the whole machine. The kit's library writes and deletes
+    # fixed-name modules in the system temporary folder as it loads, so two loads at once, even from
+    # two copies of the project (signoff's faults build in parallel copies), break each other.
     python = os.environ.get("PYTHON_EXE", "python3")
-    os.makedirs(OUT, exist_ok=True)
-    with open(os.path.join(OUT, ".pcells.lock"), "w") as lock:
+    with open(os.path.join(tempfile.gettempdir(), "tinsel_front_pcells.lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         subprocess.run([python, os.path.join(ROOT, "layout", "pcells.py"), path, request], check=True)
     cells = gdstk.read_gds(path).cells
