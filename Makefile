@@ -33,28 +33,28 @@ sizes:
 
 # gm'' of M1, M1a and their sum against gate voltage
 curves:
-	$(PYTHON) -m tinsel.curves
+	$(PYTHON) -m records.curves
 
 # IIP3 against auxiliary gate drive at fixed main bias, five corners, replica's VBA marked
 window:
-	$(PYTHON) -m tinsel.window --jobs $(JOBS)
+	$(PYTHON) -m records.window --jobs $(JOBS)
 
 # ac, noise, twotone and loop_aux with the drawn leaves extracted, over the whole grid of conditions of use
 crossings: extract
-	$(PYTHON) -m tinsel.crossings --jobs $(JOBS)
+	$(PYTHON) -m records.crossings --jobs $(JOBS)
 
 # the same benches on the merged and the finger-by-finger extracted core, with run times
 fingers: extract
-	$(PYTHON) -m tinsel.fingers --jobs $(JOBS)
+	$(PYTHON) -m records.fingers --jobs $(JOBS)
 
 # noise figure, IIP3 gain, current and wake-up of the chosen design and its levers of the core and the
 # load, each on an extracted copy
 levers: extract
-	$(PYTHON) -m tinsel.levers --jobs $(JOBS)
+	$(PYTHON) -m records.levers --jobs $(JOBS)
 
 # gain, S11, noise figure and supply curves, wake-up and the largest input within the devices' rating
 datasheet-curves: extract
-	$(PYTHON) -m tinsel.datasheet --jobs $(JOBS)
+	$(PYTHON) -m records.datasheet --jobs $(JOBS)
 
 # gate-drain capacitance of one M1a unit as one device of eight fingers and as eight fingers
 fringe:
@@ -66,7 +66,7 @@ fringe:
 
 # bias nodes and saturation margins from settled transients, five corners and ss_cold under tones
 op:
-	$(PYTHON) -m tinsel.op --jobs $(JOBS)
+	$(PYTHON) -m records.op --jobs $(JOBS)
 
 # DC gm'' residue of main plus auxiliary on the real bias, 20 mismatch samples a corner
 residue: extract

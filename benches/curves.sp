@@ -1,7 +1,7 @@
 tinsel-front gm'' of M1, M1a and their sum, positive half of lna_gm
 .include circuits/lna_gm.spice
 
-* gate biases and drain voltage, replaced by tinsel.curves
+* gate biases and drain voltage, replaced by records.curves
 .param vbm=0.775 vba=0.273 vdrain=0.5
 
 * one gate offset for both devices

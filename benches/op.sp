@@ -10,12 +10,12 @@ tinsel-front bias operating points from a settled transient
 .include circuits/lna_load.spice
 .include benches/fixture.spice
 
-* tone EMF a side; tinsel.op sets 25.15m (-25 dBm) for the run under tones
+* tone EMF a side; records.op sets 25.15m (-25 dBm) for the run under tones
 .param etone=0
 
 VDD vdd 0 {vdd}
 XREF ibias vdd bench_ibias
-* EN rises at 100 ns; tinsel.op holds it high from the start under tones, as the twotone bench
+* EN rises at 100 ns; records.op holds it high from the start under tones, as the twotone bench
 VENB enb_in 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 XDRV enb_in en vdd bench_endrive
 
@@ -34,7 +34,7 @@ XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front
 * Lower gmin, because the macro starts asleep, as in the power bench
 .options method=gear reltol=1e-4 gmin=1e-15
 .control
-* probes, written by tinsel.op
+* probes, written by records.op
 tran 1n 3u
 set wr_singlescale
 set wr_vecnames

@@ -9,7 +9,7 @@ tinsel-front two-tone IIP3 with the auxiliary gate bias forced
 .include circuits/lna_load.spice
 .include benches/fixture.spice
 
-* auxiliary gate bias, replaced by tinsel.window
+* auxiliary gate bias, replaced by records.window
 .param vba_drive=0.273
 
 * the same cells with an ideal source on VBA in place of lna_bias_aux

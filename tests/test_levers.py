@@ -5,8 +5,8 @@ import tomllib
 
 import pytest
 
-from tinsel import levers
-from tinsel.levers import Cell, Edit, LeverError, Run, Variant
+from records import levers
+from records.levers import Cell, Edit, LeverError, Run, Variant
 
 FEEDBACK = """* lna_feedback
 XCINP1 rfip gmp cap_cmim w=73u l=73u

@@ -1,4 +1,4 @@
-from tinsel import rst
+from records import rst
 
 
 def test_grid_pads_columns_to_the_widest_cell():

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from tinsel.table import TableError, build
+from records.table import TableError, build
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -42,7 +42,7 @@ def test_garbled_value_fails():
 
 
 def test_rst_table_holds_the_same_worst_cells():
-    from tinsel.table import build_rst
+    from records.table import build_rst
 
     lines = build_rst(CASES / "values_two_orders.csv").splitlines()
     print(f"table: rst table of {len(lines)} lines")

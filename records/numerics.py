@@ -11,7 +11,8 @@ import shlex
 import shutil
 import sys
 
-from tinsel import rst, spice
+from records import rst
+from tinsel import spice
 from tinsel.measure import MeasureError, iip3_dbm, read_wrdata
 
 ROOT = spice.ROOT
@@ -440,7 +441,7 @@ def main():
         parser.error("--bench, --corner, --seed and --keep need --setting")
     folder = pathlib.Path(args.folder)
     options = [arg for arg in sys.argv[1:] if not arg.startswith("--folder=")]
-    command = "python3 -m tinsel.numerics " + shlex.join(options)
+    command = "python3 -m records.numerics " + shlex.join(options)
 
     # rewrite the documents alone
     if args.rewrite:

@@ -123,7 +123,7 @@ def main():
     parser.add_argument("--vbm", type=float, default=VBM, help="main gate bias, V")
     parser.add_argument("--vba", type=float, default=VBA, help="auxiliary gate bias, V")
     args = parser.parse_args()
-    command = "python3 -m tinsel.curves " + shlex.join(sys.argv[1:])
+    command = "python3 -m records.curves " + shlex.join(sys.argv[1:])
 
     try:
         offset, currents = sweep(args.corner, args.vbm, args.vba, VDRAIN)

@@ -9,7 +9,8 @@ import re
 import shlex
 import sys
 
-from tinsel import op, spice
+from records import op
+from tinsel import spice
 from tinsel.measure import MeasureError, iip3_dbm, read_wrdata
 
 ROOT = spice.ROOT
@@ -193,7 +194,7 @@ def main():
     corners = args.corner or list(CORNERS)
     folder = pathlib.Path(args.workdir)
     options = [arg for arg in sys.argv[1:] if not arg.startswith("--workdir=")]
-    command = "python3 -m tinsel.window " + shlex.join(options)
+    command = "python3 -m records.window " + shlex.join(options)
     snap = op.snapshot(folder)
 
     # measure the replica's VBA at each corner

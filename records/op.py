@@ -114,7 +114,7 @@ def link(workdir, snap):
 def deck_body(rows, tones, snap):
     body = (snap / "benches" / DECK.name).read_text().split("\n", 1)[1]
     vectors = " ".join(vector for _, vector, _ in rows)
-    body = body.replace("* probes, written by tinsel.op", f"save {vectors}")
+    body = body.replace("* probes, written by records.op", f"save {vectors}")
     body = body.replace("wrdata op.txt probes", f"wrdata op.txt {vectors}")
     if tones:
         body = body.replace(".param etone=0", f".param etone={ETONE}")
@@ -231,7 +231,7 @@ def main():
     args = parser.parse_args()
     corners = args.corner or list(CORNERS)
     options = [arg for arg in sys.argv[1:] if not arg.startswith("--workdir=")]
-    command = "python3 -m tinsel.op " + shlex.join(options)
+    command = "python3 -m records.op " + shlex.join(options)
     folder = pathlib.Path(args.workdir)
     snap = snapshot(folder)
     rows = probes(snap)

@@ -16,7 +16,8 @@ import threading
 import time
 import tomllib
 
-from tinsel import crossings, rst, spice
+from records import crossings, rst
+from tinsel import spice
 
 ROOT = spice.ROOT
 FOLDER = ROOT / "build" / "levers"
@@ -24,7 +25,7 @@ VENV = ROOT / "build" / "venv"
 CSV = ROOT / "doc" / "levers.csv"
 RST = ROOT / "doc" / "levers.rst"
 TITLE = "Lever sweep"
-COMMAND = "python3 -m tinsel.levers (make levers)"
+COMMAND = "python3 -m records.levers (make levers)"
 
 TREE = ("circuits", "benches", "layout", "model", "tinsel", "signoff", "Makefile")
 DESIGN = ("circuits", "benches", "layout", "model", "signoff")
@@ -410,7 +411,7 @@ def provenance():
 # Command line
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m tinsel.levers", description="the chosen design and its levers, each on its own extracted copy")
+    parser = argparse.ArgumentParser(prog="python3 -m records.levers", description="the chosen design and its levers, each on its own extracted copy")
     parser.add_argument("--jobs", type=int, default=2, help="signoff sims at once, one thread each")
     parser.add_argument("--variants", help="these variants only, with commas between them; nothing is written to doc/")
     return parser.parse_args(argv)
@@ -421,7 +422,7 @@ def main(argv=None):
     args = arguments(argv)
     started = time.monotonic()
     date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    command = " ".join(["python3 -m tinsel.levers", *argv])
+    command = " ".join(["python3 -m records.levers", *argv])
     try:
         if args.jobs < 1:
             raise LeverError("--jobs must be 1 or more")

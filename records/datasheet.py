@@ -20,7 +20,7 @@ CONFIG = ROOT / "signoff" / "tinsel_front.toml"
 MERGED = "build/extracted/lna_core_merged.spice"
 FOLDER = ROOT / "build" / "datasheet"
 OUT = ROOT / "doc" / "datasheet"
-COMMAND = "python3 -m tinsel.datasheet (make datasheet-curves)"
+COMMAND = "python3 -m records.datasheet (make datasheet-curves)"
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CURVE_BENCHES = ("ds_ac", "ds_noise", "ds_supply")

@@ -14,11 +14,12 @@ import sys
 import time
 import tomllib
 
-from tinsel import rst, spice
+from records import rst
+from tinsel import spice
 
 ROOT = spice.ROOT
 CONFIG = ROOT / "signoff" / "tinsel_front.toml"
-COMMAND = "python3 -m tinsel.crossings (make crossings)"
+COMMAND = "python3 -m records.crossings (make crossings)"
 TITLE = "Crossings"
 
 # Kit corner and its tag in the condition's name. In cornerRES and cornerCAP, bcs is the low value.
@@ -340,7 +341,7 @@ def print_closest(path, count):
 # Command line
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m tinsel.crossings", description="ac, noise, twotone and loop_aux at every condition of use")
+    parser = argparse.ArgumentParser(prog="python3 -m records.crossings", description="ac, noise, twotone and loop_aux at every condition of use")
     parser.add_argument("--jobs", type=int, default=2, help="signoff sims at once, one condition and one thread each")
     parser.add_argument("--benches", default=",".join(BENCHES), help=f"benches with commas between them, from {', '.join(BENCHES)}")
     parser.add_argument("--config", type=pathlib.Path, default=CONFIG,

@@ -1,0 +1,1 @@
+"""Generators of the design records in doc/"""
