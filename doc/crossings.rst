@@ -2,9 +2,9 @@ Crossings
 =========
 
 The kit's MOS, rppd and cap_cmim corners vary independently of each other, so any combination
-of them at any supply and temperature in the specification's ranges is a legal condition of use.
-This record runs the ac, noise, twotone and loop_aux benches on the drawn and extracted macro
-at every point of the grid that these corners span:
+of them at any supply from 1.08 to 1.32 V and any temperature from -40 to 85 C is a legal
+condition of use. This record runs the ac, noise, twotone and loop_aux benches on the macro with
+its four leaves drawn and extracted at all 48 points of the grid that these corners span:
 
 ==============  ============================
 Corner          Values (name tag)
@@ -21,20 +21,78 @@ Each condition is named from its tags in the order of the table, for example
 resistance and the low capacitance, and wcs the high one. The HBT corner is left typical,
 because the macro contains no bipolar device.
 
+Worst conditions in CI
+----------------------
+
+The first generated table below gives the worst condition of each figure and its margin, and the
+second holds every condition. The limits on the gain, the noise figure and the IIP3 are the
+specification's, and the limit on the phase margin of the auxiliary bias loop is the project's
+own. The four worst conditions are the corners of ``signoff/crossings.toml``, which ``make check``
+runs with binding rows on gain, IIP3, noise figure and phase margin at each. In the clean-clone
+``.ci/run`` of commit 30f0b85 it read:
+
+============================================  =========  ==========  =======  ========
+Condition                                     Gain (dB)  IIP3 (dBm)  NF (dB)  PM (deg)
+============================================  =========  ==========  =======  ========
+ss_rlow_clow_1v08_hot (least noise margin)    16.28      13.68       4.880    67.87
+ss_rlow_chigh_1v08_hot (least gain)           15.25      13.93       4.849    69.55
+ff_rhigh_chigh_1v08_hot (least IIP3)          17.01      10.57       4.192    68.87
+ff_rhigh_clow_1v32_cold (least phase margin)  19.24      20.59       2.617    60.07
+============================================  =========  ==========  =======  ========
+
+Noise figure margin
+-------------------
+
+The noise figure holds the specification's 5 dB at every point of the grid, but by 0.12 dB at
+its worst point and 0.15 dB at the next, against the 0.3 dB of margin aimed for. Counting the
+input wiring's 0.77 and 0.83 ohm (``doc/wiring.rst``), which the extraction does not see and
+which add about 0.02 dB, the margin is about 0.10 dB, and 0.065 dB on the finger-by-finger
+netlist (4.915 dB). The lever was chosen from one sweep of the noise figure at the worst point
+against the IIP3 gain at tt on both netlists, before the bias blocks were drawn (``make levers``
+on commit 982a7fa, ``doc/levers.rst``). Every lever that lowers the noise figure further fails
+the IIP3 gain finger by finger, leaves it under its 6.5 dB aim, or leaves the wake at ss_cold
+unsettled at 1 us. The miss of the aim stays in ``signoff/pending``, with the attempts in
+``doc/failures.rst``.
+
+Auxiliary bias loop
+-------------------
+
+lna_bias_aux sets VBA through a feedback loop whose dominant pole is the 2 pF on node w.
+``benches/loop_aux.sp`` breaks it at the gate of the follower that drives VBA, the one node that
+every path of the loop passes through, with Tian's voltage and current injections, so both sides
+keep their loading, and the rest of the macro is awake at its operating point. The row
+loop_aux_pm (the project's own, at least 45 degrees) read as follows with lna_bias_aux drawn and
+extracted, in the clean-clone ``.ci/run`` of commit 30f0b85:
+
+==========================  =====  =======  ======  =======  ======
+Corner                      tt     ss_cold  ss_hot  ff_cold  ff_hot
+==========================  =====  =======  ======  =======  ======
+Phase margin (deg)          66.52  66.61    69.19   62.01    66.86
+Unity-gain frequency (MHz)  16.85  18.86    11.31   27.34    15.22
+==========================  =====  =======  ======  =======  ======
+
+The least margin of the grid, 60.07 degrees at ff with high rppd and low cap_cmim at 1.32 V and
+-40 C, is the last corner of ``signoff/crossings.toml``. The kick row reads the ringing 40 to
+50 ns after a kick and cannot see a loop that rings at a few MHz. The loop's settling is judged
+by this phase-margin row and by the wakeup bench at every corner, which fails a wake whose output
+envelope, read as means of 20 ns blocks over at least 400 ns after the specification's 1 us,
+still drifts by more than 0.05 dB.
+
+Running the grid
+----------------
+
 You regenerate this record and ``doc/crossings.csv`` with ``make crossings``. Each condition is
 one ``signoff sim`` of the four benches on one thread, ``--jobs`` conditions run at a time, and
 the log of each is placed in ``build/crossings/``. The run fails when a condition fails or
 prints no value for one of its figures, and such a condition is written as failed.
 
-The first table below gives the worst condition of each figure and its margin. The limits on
-the gain, the noise figure and the IIP3 are the specification's, and the limit on the phase
-margin of the auxiliary bias loop is the project's own. The second table holds every condition.
-
 The tables below were made by ``make crossings JOBS=6`` on the tree of commit 57d0ba6, in 3 min
 39 s of wall time with six conditions at a time (20 CPU-minutes). Every figure comes from the
 four drawn leaves (the core, both bias blocks and the enable logic), each extracted with its
-fingers merged, and the load tanks as schematics. The four
-conditions closest to a limit are the corners of ``signoff/crossings.toml``, which CI runs.
+fingers merged, and the load tanks as schematics. The clean-clone ``.ci/run`` of commit 30f0b85
+wrote the same values.csv for every configuration as the run on commit 57d0ba6. The tables were
+generated by ``python3 -m tinsel.crossings``, before the generators moved from ``tinsel/`` to
+``records/``, and ``make crossings`` now runs ``python3 -m records.crossings``.
 
 To list the conditions closest to each limit, run::
 

@@ -30,6 +30,64 @@ Block diagram
                             +-- VCAS ------ cascode gates                |
                             +-- lna_bias_aux -- VBA --Rba-- aux gates    lna_switch (pull-downs while asleep)
 
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 58
+
+   * - Block
+     - File
+     - Contents
+   * - lna_gm
+     - `circuits/lna_gm.spice`
+     - Main M1 (6 units of 11.48 um, L 0.13 um) and auxiliary M1a (4 units of 36 um, L 0.25 um)
+       per side
+   * - lna_cascode
+     - `circuits/lna_cascode.spice`
+     - Cascode M2, 480 um per side, gates at VCAS
+   * - lna_feedback
+     - `circuits/lna_feedback.spice`
+     - Cin (two 8 pF units a side), Rf with Cf, Cina from the main gate to the auxiliary gate,
+       gate feeds Rbm and Rba
+   * - lna_switch
+     - `circuits/lna_switch.spice`
+     - Pull-downs on VBM, VCAS, VBA and the gates while asleep, PMOS charge legs into VBM and
+       VCAS during pre
+   * - lna_core
+     - `circuits/lna_core.spice`
+     - The four blocks above
+   * - lna_bias_main
+     - `circuits/lna_bias_main.spice`
+     - Cascoded reference mirror, 1:12 cascoded replica of one half at 419 uA that makes VBM,
+       replica branch that makes VCAS, footers on enable
+   * - lna_bias_aux
+     - `circuits/lna_bias_aux.spice`
+     - Tap of the main density mirrored into a cascoded replica of one M1a unit, which makes VBA
+       through a follower, in a feedback loop with its dominant pole on node w
+   * - lna_enable
+     - `circuits/lna_enable.spice`
+     - EN buffers and the one-shot that makes pre on each rising edge, reset while EN is low
+   * - lna_load
+     - `circuits/lna_load.spice`
+     - Lumped coil and cap_cmim tuning capacitor per side
+   * - lna_macro
+     - `circuits/lna_macro.spice`
+     - The drawn hard macro: lna_core, both bias blocks and lna_enable
+   * - tinsel_front
+     - `circuits/tinsel_front.spice`
+     - lna_macro with lna_load, as every bench instantiates it
+
+Every size has its reason beside the device in its circuit file. `make sizes` prints the
+operating point behind each transconductor, cascode and replica size from the gm/ID tables that
+`make tables` builds from ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos.
+
+The macro has no clock and no synthesised logic. Its only digital function is the EN buffer and
+one-shot in lna_enable, which are transistors drawn by `layout/lna_enable.py` and exercised by
+the wakeup bench at every corner. An Icarus reset test and an OpenROAD flow would have nothing
+to act on, so neither is run.
+
 Ports
 -----
 
@@ -95,6 +153,16 @@ clean clone of commit 30f0b85 on this machine on 2026-12-24. A blank cell is a c
 row does not judge. Rows that draw mismatch samples show the worst sample. The model's row at tt is the specification's, and the rows marked "aim" are the
 project's own and gate nothing.
 
+Every binding row is met, and the run ends in SIGNOFF PASS. The S11 stretch row is missed at
+ss_cold and ss_hot, worst -5.57 dB at ss_hot, and three attempts at it are recorded in
+`doc/failures.rst` (S11 from 850 to 950 MHz at the passive corners). Two aim rows are missed at
+some corners. The IIP3 gain over the grounded auxiliary reaches 6 dB at tt and ff_cold only
+(2.18 dB at ff_hot), and the model's agreement reaches 1 dB at tt, ss_hot and ff_hot only, as
+the model section below gives. `signoff/pending` lists these misses, the noise figure's margin
+over the conditions of use (`doc/crossings.rst`), and two aims of the design review that are not
+reached: the auxiliary bias at ss_cold sits 37 mV above the window's narrow peak, and M1's drain
+margin at ss_cold under the tones is 138 mV against 150 mV.
+
 Typical curves
 --------------
 
@@ -147,6 +215,14 @@ IIP3 with VBA forced, on the transistors and on the model refitted at each VBA, 
 and ff_cold (`make model-sweeps`, `doc/model_vba.csv`). The star marks the VBA that lna_bias_aux
 sets. The same sweep on the schematic core at all five corners is `doc/window.png`
 (`make window`).
+
+On the schematic blocks (`make window` on commit 685f92e), the IIP3 peaks at VBA 0.28 V at tt
+(19.8 dBm against 11.4 dBm with the auxiliary grounded), 0.35 V at ss_cold, 0.28 to 0.29 V at
+ss_hot, 0.25 V at ff_cold and 0.18 V at ff_hot. lna_bias_aux gives 0.282, 0.387, 0.287, 0.287
+and 0.192 V there, so VBA lands within 15 mV of the peak at tt, ss_hot and ff_hot. At ff_cold the
+window has a second peak at 0.29 V (20.8 dBm), and VBA sits on it at 20.5 dBm. At ss_cold the
+peak at 0.35 V is a narrow null of IM3 (22.7 dBm, under 15.3 dBm 10 mV either side), and VBA sits
+37 mV above it at 12.8 dBm, below a broad second hump at 0.43 V (14.3 dBm).
 
 Transconductor gm''
 ~~~~~~~~~~~~~~~~~~~
@@ -215,7 +291,8 @@ auxiliary 7.90 dB (`make macro-compare` on the tree of commit 57d0ba6).
 
 The drawn core, 346.6 by 210.7 um (`make layout-png`). M1 and M1a of both halves share one
 common-centroid row with a dummy at each end, each unit has its cascode above it, and the
-feedback network is mirrored about the centre line.
+feedback network is mirrored about the centre line. The drawing of each leaf, the LVS runs, the
+planted layout faults and the timed runs of the flat macro are in `doc/layout.rst`.
 
 The Verilog-A model
 -------------------
@@ -223,15 +300,20 @@ The Verilog-A model
 `model/lna_ds.va` models both halves for OpenVAF. Each half has Taylor series for M1 and M1a in
 their own gate voltage and the cascode node voltage, a series for the cascode in the node and
 output voltages, each gate's capacitance as a cubic in its voltage, and linear capacitance on
-the cascode node and the output. A first-order start-up with the macro's wake time constant
-scales the device currents after EN rises. The model sits in the schematic passive network
-(lna_feedback, lna_load and the extracted wiring capacitance) in place of the transistors and
-the bias blocks.
+the cascode node and the output. The series are expanded about the bias up to the third order,
+with fourth- and fifth-order terms in the gate or output voltage. A first-order start-up with
+the macro's wake time constant scales the device currents after EN rises. The model sits in the
+schematic passive network (lna_feedback, lna_load and the extracted wiring capacitance) in place
+of the transistors and the bias blocks.
 
 `model/fit.py` fits the model at one corner from DC sweeps and 900 MHz capacitance runs of the
 extracted core's own devices at the operating point of the whole macro, and writes the model
 card `lna_ds_fit.model` into its run folder. It then runs the model and the transistors in one
-two-tone deck. The model bench of `signoff run` does this at every corner.
+two-tone deck and prints the difference of their IIP3. The model bench, a command bench of
+signoff, does this at every corner of `signoff run`. The series are fitted device by device
+rather than to the core's output current, because at 900 MHz the cascode node swings against the
+gates and M1a's gate charge is nonlinear, which a DC sweep of the whole core cannot show
+(`doc/failures.rst`, Model IIP3 5 dB below the transistors).
 
 =======  =====================  ================  ===============
 Corner   Transistor IIP3 (dBm)  Model IIP3 (dBm)  Difference (dB)
@@ -250,3 +332,11 @@ window. The model follows the transistors within 1.5 dB at tt and ss_cold from -
 of tone power and is not valid above, where its series are held at twice the range they were
 fitted over. Use it for long linearity and wake-up records in that range, and check any figure
 that matters on the transistors.
+
+The planted fault `tests/faults/aux_tap_whole_finger.patch` makes lna_bias_aux tap a whole
+finger of M1 instead of half a finger, in its schematic and its layout alike, which raises VBA
+from 0.282 to 0.318 V at tt. The IIP3 gain over the grounded auxiliary then falls from 7.86 to
+4.15 dB, which signoff's fault check catches. `make fault-model` runs the model bench on the same
+patched copy, drawn and extracted again. The transistors' IIP3 falls from 19.08 to 15.37 dBm, and
+the model's, fitted at the new VBA, from 18.26 to 17.01 dBm (`make fault-model` on the tree of
+commit 57d0ba6).

@@ -38,8 +38,11 @@ MPA_DRAINS = ["pa", "w", "pa", "pa", "pa", "w", "pa"]
 MPR_DRAINS = ["x", "y", "y", "x", "x", "y", "y", "x"]
 MNR_DRAINS = ["y", "w"]
 
-# largest current of each device over the five corners, from the operating point record
-CURRENTS_UA = {"m1ar": 22.8, "mnr0": 24.5, "mnr1": 25.6, "mna": 62.3, "xrs": 9.0}
+# largest current of each device over the five corners, from the operating-point record
+# The tail resistor XRS carries the follower's current. The reader is imported beside its one use.
+from op_record import largest_currents  # noqa: E402
+
+CURRENTS_UA = largest_currents(NAME, {"m1ar": "M1AR", "mnr0": "MNR0", "mnr1": "MNR1", "mna": "MNA", "xrs": "MS"})
 DROP_LIMIT_MV = 1.0
 
 # band of Metal3 tracks between the NMOS and PMOS rows, bottom up, and the ports at its right end

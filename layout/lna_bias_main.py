@@ -8,6 +8,7 @@ import gdstk
 
 from draw import (ACTIV, CONT, GATPOLY, ITF, METAL, MIM, NWELL, OUT, VIA, VIA_RULE, Block, draw_resistor,
                   extent, gate_bar, kit_resistances, make_pcells, mos_geometry, parallel, report, snap, strap_stripe)
+from op_record import largest_currents
 
 NAME = "lna_bias_main"
 
@@ -45,8 +46,9 @@ PAIR_NETS = {"mi": ("si", "di", "ni"), "mn": ("sn", "dn", "ni"),
              "mic": ("di", "ni", "ibias"), "mnc": ("dn", "pg", "ibias")}
 PAIRS = [("mi", ["mi", "mn", "mn", "mi"]), ("mic", ["mic", "mnc", "mnc", "mic", "mnc", "mic", "mic", "mnc"])]
 
-# largest footer current over the five corners, all at ff_hot (doc/op.rst), uA
-FOOTER_UA = {"mfr": 450.2, "mfc": 105.4, "mfi": 101.9, "mfn": 106.2}
+# largest footer current over the five corners, from the operating-point record, uA
+# Each footer carries the current of the device above it.
+FOOTER_UA = largest_currents(NAME, {"mfr": "M1R", "mfc": "M1C", "mfi": "MI", "mfn": "MN"})
 DROP_LIMIT_MV = 1.5
 
 TRACK = 1.0     # Metal3 track height
