@@ -41,10 +41,11 @@ CLN outn 0 200f
 
 XDUT rfip rfin outp outn ibias en vdd 0 tinsel_front_vba
 
-.options method=gear reltol=1e-5 vntol=1n abstol=1e-13
+* the twotone bench's integration and window (trap at a fixed 25 ps, read from 125 to 175 ns)
+.options method=trap reltol=1e-4 vntol=1n abstol=1e-13
 .control
 save v(outp) v(outn)
-tran 10p 350n 0 10p
+tran 25p 175n 0 25p
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

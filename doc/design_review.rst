@@ -72,7 +72,7 @@ First review
      - The wakeup bench simulates 3 us at about 20 points per RF cycle and takes the final
        gain in the same run. The planted faults aim at the power, sleep and lvs checks. The
        extracted core is simulated with its fingers merged into the schematic's instances.
-     - The timed extracted runs at ss_cold and the CI wall time, both in the README.
+     - The timed extracted runs at ss_cold (doc/fingers.rst) and the CI wall time (README).
 
 Second review
 -------------
@@ -208,7 +208,7 @@ Review of the first circuit and of the plan for the drawn core
      - Timed runs at ss_cold on the finger-by-finger netlist took 888 s (wakeup), 507 s
        (twotone) and 1073 s (dsgain), so the fingers are merged into the schematic's
        instances, and the two-tone benches run at a fifth of their former CPU time.
-     - Timed runs and CI wall time in the README. Two-tone time step and span (numerics
+     - Timed runs (doc/fingers.rst) and CI wall time (README). Two-tone time step and span (numerics
        study). The merged and the finger-by-finger netlists compared bench by bench, with
        their run times (`make fingers`, doc/fingers.rst): on the current circuit the
        finger-by-finger netlist holds the IIP3 gain over the grounded auxiliary at tt
@@ -342,4 +342,55 @@ Review of the signed-off macro and of the plan for the conditions of use
      - The flat macro's 730 fingers are merged into 112 devices, as the core's are. One
        wakeup at ss_cold took 97 s on the merged netlist and 625 s finger by finger (522.2
        against 530.0 ns, 16.53 against 16.17 dB, on commit 57d0ba6).
-     - Row macro_function (signoff/lna_macro.toml); the timed runs in the README.
+     - Row macro_function (signoff/lna_macro.toml); the timed runs in doc/layout.rst.
+
+Review of the drawn macro and of the plan for the cancellation
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The wakeup runs at ss_cold of signoff/tinsel_front.toml, lna_enable.toml and
+       lna_macro.toml, and the sleep bench at ss_cold, fell back to a transient operating point.
+     - serious
+     - The node was not the delay rppd's body but hv and pa of lna_bias_aux, which have no DC
+       path while asleep, with the header and the tap both off. Two enb-gated pull-downs (XMHD,
+       XMPD) now hold them at VSS, drawn beside XMWD.
+     - R24_RUNS
+   * - R25
+     - The cancellation works near typical only: the IIP3 gain over the grounded auxiliary was
+       5.2 dB at both slow corners and 2.2 dB at ff_hot.
+     - serious
+     - The cause is found (doc/cancellation.rst): M1a sits on its own gm'' peak at every corner,
+       the peak falls short of what the amplifier asks at 85 C and overshoots it at -40 C, and
+       the cascode node's swing on M1's drain sets that demand. Three attempts (VCAS, M1a width
+       with cascode changes, a temperature-law tap) each lost another corner, so none was kept.
+       The aim stays open.
+     - `make curves`, `make window` and `make cancellation` (doc/cancellation.rst); row
+       ds_gain_corners, printed as an aim; signoff/pending; the design-failure notes.
+   * - R26
+     - The README had grown to 442 lines of run records, and tinsel/ mixed the measurement code
+       with the record generators.
+     - minor
+     - The README holds the design, its block diagram, results with margins, ports and the two
+       commands; the records are in doc/ (layout.rst, crossings.rst, fingers.rst, datasheet.rst).
+       The generators are in records/, and tinsel/ keeps what the benches, the model and the tests
+       import. Every make target is unchanged.
+     - Reading the README and the tree. The tests of the crossings, levers and table generators
+       import them from records/.
+   * - R27
+     - The plan's 30 mV window and 6 dB at every corner exclude each other in weak inversion.
+     - serious
+     - The budget is now the replica's VBA against the null: -7.5 to +5.8 mV at -40 C and
+       -11.6 to +9 mV at 85 C, for the systematic error and the worst fixed-seed sample together.
+       The window record shows the 6 dB range at each corner: the replica is inside it at tt and
+       ff_cold, 25 mV above it at ss_cold, and there is none at ss_hot and ff_hot.
+     - doc/window.csv with 5 mV steps near the best point; rows ds_gain_corners and
+       iip3_mismatch; signoff/pending.

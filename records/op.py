@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import csv
 import math
 import pathlib
 import re
@@ -49,6 +50,22 @@ DERIVED = [
 
 class OpError(RuntimeError):
     pass
+
+
+def read_record(quantities, path=CSV):
+    """Values at rest of the named quantities at each corner, from the operating-point record."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise OpError(f"{path}: cannot be read ({error})") from None
+    rows = {row["quantity"]: row for row in csv.DictReader(lines)}
+    result = {}
+    for name in quantities:
+        try:
+            result[name] = {corner: float(rows[name][corner]) for corner in CORNERS}
+        except (KeyError, TypeError, ValueError):
+            raise OpError(f"{path}: no value of {name} at every corner") from None
+    return result
 
 
 def block_contents(block, snap):

@@ -21,15 +21,18 @@ PLOT = ROOT / "doc" / "window.png"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 VBA_OFF = 0.0
 
-# coarse grid about the replica's VBA, then two refinements about the best point
+# coarse grid about the replica's VBA, two refinements about the best point, then every 5 mV
+# within 20 mV of it
 COARSE_STEP = 0.04
 COARSE_REACH = 3
 REFINE_STEPS = (0.02, 0.01)
+FINE_STEP = 0.005
+FINE_REACH = 0.02
 VBA_LEAST = 0.04
 
 F1, F2 = 880e6, 920e6
 PIN_DBM = -25.0
-START, STOP = 250e-9, 350e-9
+START, STOP = 125e-9, 175e-9
 
 FIELDS = ("corner", "point", "vba_v", "iip3_dbm", "fund_dbv", "im3_dbv", "cpu_s", "status")
 
@@ -237,6 +240,13 @@ def main():
                 if top:
                     cases += [(corner, round(top["vba_v"] + sign * step, 3)) for sign in (-1, 1)]
             run_points([case for case in cases if case[1] >= VBA_LEAST], folder, snap, args.jobs, rows)
+        cases = []
+        for corner in corners:
+            top = best(rows, corner)
+            if top:
+                count = round(FINE_REACH / FINE_STEP)
+                cases += [(corner, round(top["vba_v"] + FINE_STEP * step, 3)) for step in range(-count, count + 1)]
+        run_points([case for case in cases if case[1] >= VBA_LEAST], folder, snap, args.jobs, rows)
 
     # mark the replica on each curve
     for corner in corners:
