@@ -6,18 +6,21 @@ CONFIG = signoff/tinsel_front.toml
 # gdstk and matplotlib for the layout; the project's venv when there is one
 LAYOUT_PYTHON ?= $(or $(wildcard build/venv/bin/python),$(PYTHON))
 
-.PHONY: all check test tables sizes curves window op crossings fingers levers fringe residue sim typical macro-compare layout lef extract layout-png macro-png klayout-lvs datasheet-curves model-sweeps fault-model clean
+.PHONY: all check test tables sizes curves window cancellation op crossings fingers levers fringe residue sim typical macro-compare layout lef extract layout-png macro-png klayout-lvs datasheet-curves model-sweeps fault-model clean
 
 all: check
 
 # the project's test command: measurement tests, every drawn leaf and the macro built,
 # extracted and compared by the kit's KLayout LVS deck, the macro's LEF, then every configuration
-# in signoff/, each run whole even when one before it fails
+# in signoff/, each run whole even when one before it fails, and last the wakeup runs' logs, none
+# of which may start from a transient operating point
 check: test extract lef
 	status=0; $(MAKE) --no-print-directory -k klayout-lvs || status=1; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m tinsel.oplog build/signoff --config tinsel_front --config lna_enable --config lna_macro --bench wakeup || status=1; \
+	exit $$status
 
 # measurement tests
 test:
@@ -33,11 +36,16 @@ sizes:
 
 # gm'' of M1, M1a and their sum against gate voltage
 curves:
-	$(PYTHON) -m records.curves
+	$(PYTHON) -m records.curves --jobs $(JOBS)
 
 # IIP3 against auxiliary gate drive at fixed main bias, five corners, replica's VBA marked
 window:
 	$(PYTHON) -m records.window --jobs $(JOBS)
+
+# window depth of test copies with one path removed at the hot corners, and design attempts at
+# every corner, on the schematic blocks
+cancellation:
+	$(PYTHON) -m records.cancellation --jobs $(JOBS)
 
 # ac, noise, twotone and loop_aux with the drawn leaves extracted, over the whole grid of conditions of use
 crossings: extract
@@ -82,7 +90,7 @@ model-sweeps: extract
 FAULT = tests/faults/aux_tap_whole_finger.patch
 fault-model: extract
 	rm -rf build/fault_model && mkdir -p build/fault_model/tree/build
-	cp -r circuits benches model tinsel signoff layout Makefile build/fault_model/tree/
+	cp -r circuits benches model tinsel signoff layout doc Makefile build/fault_model/tree/
 	cp -r build/gds build/extracted build/fault_model/tree/build/
 	cd build/fault_model/tree && patch -p1 --quiet < ../../../$(FAULT)
 	$(MAKE) --no-print-directory -C build/fault_model/tree extract-lna_bias_aux

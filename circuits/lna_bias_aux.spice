@@ -40,6 +40,10 @@ XRS vba vss vss rppd w=0.5u l=77u
 * hold w low while asleep, so the follower stays off against the VBA pull-down
 XMWD w enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* hold the header node and the mirror gate low while asleep, when the header and MNA are both off
+XMHD hv enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPD pa enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * decoupling, 0.5 pF
 XCBA vba vss cap_cmim w=18u l=18u
 .ends lna_bias_aux

@@ -216,13 +216,13 @@ and ff_cold (`make model-sweeps`, `doc/model_vba.csv`). The star marks the VBA t
 sets. The same sweep on the schematic core at all five corners is `doc/window.png`
 (`make window`).
 
-On the schematic blocks (`make window` on commit 685f92e), the IIP3 peaks at VBA 0.28 V at tt
-(19.8 dBm against 11.4 dBm with the auxiliary grounded), 0.35 V at ss_cold, 0.28 to 0.29 V at
-ss_hot, 0.25 V at ff_cold and 0.18 V at ff_hot. lna_bias_aux gives 0.282, 0.387, 0.287, 0.287
-and 0.192 V there, so VBA lands within 15 mV of the peak at tt, ss_hot and ff_hot. At ff_cold the
-window has a second peak at 0.29 V (20.8 dBm), and VBA sits on it at 20.5 dBm. At ss_cold the
-peak at 0.35 V is a narrow null of IM3 (22.7 dBm, under 15.3 dBm 10 mV either side), and VBA sits
-37 mV above it at 12.8 dBm, below a broad second hump at 0.43 V (14.3 dBm).
+On the schematic blocks (`make window` on commit 2909da4, steps of 5 mV within 20 mV of the best
+point), the IIP3 gain over the grounded auxiliary holds 6 dB for VBA from 0.245 to 0.302 V at tt,
+0.338 to 0.362 V at ss_cold, and 0.237 to 0.262 V and 0.278 to 0.303 V at ff_cold. At ss_hot and
+ff_hot no VBA holds it: the best points are 13.96 dBm at 0.285 V and 13.69 dBm at 0.180 V, 5.97
+and 2.48 dB over the grounded auxiliary. lna_bias_aux gives 0.282, 0.387, 0.287, 0.287 and
+0.192 V, inside the range at tt and ff_cold and 25 mV above it at ss_cold.
+doc/cancellation.rst gives the cause and the design attempts.
 
 Transconductor gm''
 ~~~~~~~~~~~~~~~~~~~
@@ -230,10 +230,12 @@ Transconductor gm''
 .. image:: curves.png
    :width: 640
 
-gm'' of M1, M1a and their sum against gate voltage, one half at tt, from DC sweeps of the
-schematic devices (`make curves`). The DC sum is over-cancelled at the bias, yet the macro's IIP3
-peaks there, because the shunt feedback and the cascode node add third-order current of the
-main device's sign.
+gm'' of M1, M1a and their sum against gate voltage, one half at each corner, from DC sweeps of the
+schematic devices about the biases of the operating-point record (`make curves`). At every
+corner VBA puts M1a within 11 mV of its own gm'' peak, which falls from 1.13 to 1.17 A/V3 at
+-40 C to 0.49 and 0.50 A/V3 at 85 C. The DC sum is over-cancelled at the bias, yet the macro's
+IIP3 peaks there at tt, because the cascode node adds third-order current of the main
+device's sign.
 
 Wake-up
 ~~~~~~~

@@ -363,7 +363,10 @@ Review of the drawn macro and of the plan for the cancellation
      - The node was not the delay rppd's body but hv and pa of lna_bias_aux, which have no DC
        path while asleep, with the header and the tap both off. Two enb-gated pull-downs (XMHD,
        XMPD) now hold them at VSS, drawn beside XMWD.
-     - R24_RUNS
+     - The wakeup runs of the three configurations at every corner, and the sleep bench at ss_cold
+       and ff_hot, all start from their DC operating point (`signoff sim` on the tree with the
+       pull-downs drawn). `make check` fails if any wakeup run of the three configurations falls
+       back (`python3 -m tinsel.oplog`).
    * - R25
      - The cancellation works near typical only: the IIP3 gain over the grounded auxiliary was
        5.2 dB at both slow corners and 2.2 dB at ff_hot.

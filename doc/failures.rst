@@ -204,7 +204,7 @@ of drain capacitance finger by finger, 279 fF as the schematic's 16 instances an
 one device with Magic's summed junction areas, so part of the model's capacitance goes with
 the number of instances rather than with the drawn geometry. On the first layout at tt the tank peaked at 885 MHz finger by finger
 and at 898 MHz merged, and the IIP3 read 15.8 and 16.9 dBm. The merged netlist is therefore
-the optimistic one of the two, and the README gives both where they were run.
+the optimistic one of the two, and doc/fingers.rst gives both where they were run.
 
 The cause is in the kit's model card: the outer fringe capacitance per width of sg13_lv_nmos is
 ``cfrw = 2e-16 / ng`` (``sg13g2_moslv_parm.lib``), so one device of eight fingers carries the
@@ -482,3 +482,94 @@ steps at once delete each other's files. The lock that serialised the step was a
 copy's own build folder, which the other copies did not see. The lock is now a file in the
 system temporary folder, so one PCell step runs at a time on the machine. The run before it had
 passed only because the three builds happened not to overlap there.
+
+The sleeping auxiliary mirror has no DC path at ss_cold
+-------------------------------------------------------
+
+At ss_cold the wakeup bench of ``signoff/tinsel_front.toml``, ``signoff/lna_enable.toml`` and
+``signoff/lna_macro.toml`` found no DC operating point. Dynamic and true gmin stepping failed, and
+so did source stepping, which drove RI past its model's vmax on the way, so ngspice fell back to
+a transient operating point ("Transient op started" in each run log). The other four corners
+converged by gmin stepping. The wake rows held, but the macro then started from the end of a
+supply ramp and not from its sleeping state. In that state hv and pa of lna_bias_aux sat at
+1.06 V and 1.00 V, against 0.66 V and 0.57 V at DC, and the one-shot can start in either state.
+The sleep bench falls back the same way at ss_cold.
+
+With EN low, the header XMHA is off because enb is high, and the tap XMNA is off because VBM is
+pulled to VSS. hv and pa then reach only the diode XMPA0, XMPA1 into w and these two off
+devices, so neither has a DC path, and at -40 C on the slow corner a picoampere moves either
+node by about 0.3 V. Gmin stepping stalls near 7e-13 S, where gmin stops holding the two nodes.
+In copies of the netlists, a 1 nS conductance on hv or on pa alone let the operating point
+converge at each of eight gmin settings from 1e-11 to 1e-15 S in every configuration, while the
+same netlists without it, the all-schematic one included, fell back at four to six of them. The
+same conductance on the other nodes held only by leakage (the footer stacks of lna_bias_main,
+the M1 drains of the core and the pulse gate's stack node in lna_enable) did not help.
+
+This corrects the reading of "Extracted delay resistor body floats at ss_cold" above. The body
+terminal of every extracted rppd is on vss. The node of its own is the one that Magic gives the
+resistor's poly body, which carries only capacitance and signoff's 1e15 ohm tie. A copy with
+that node merged into vss converged at the bench's gmin by chance only: it fell back at a gmin
+of 1e-11 S, and ties of 1 kohm to 1e11 ohm on every such node of the four leaves all fell back.
+
+The fix is two 0.5 um NMOS pull-downs gated by enb beside XMWD, XMHD on hv and XMPD on pa, which
+hold both nodes at VSS while asleep. They are in ``circuits/lna_bias_aux.spice`` and are drawn in
+``layout/lna_bias_aux.py`` at the left end of the NMOS row, between XCBA and MNA, so the block keeps
+its outline of 105.9 x 46.0 um. hv comes down from the MPA rail on Metal4 in the gap between MPA
+and MPR and runs to XMHD on Metal3 in the row of the x track. ``signoff run
+signoff/lna_bias_aux.toml`` passes drc, lvs, pex and its row, ``signoff run signoff/lna_macro.toml
+--only drc,lvs,pex,lef`` passes all four, and the kit's KLayout LVS deck matches the block and the
+macro (``make klayout-lvs-lna_bias_aux`` and ``make klayout-lvs-lna_macro``).
+
+With the pull-downs drawn, no wakeup run of the three configurations falls back at any of the five
+corners, and the sleep bench of ``signoff/tinsel_front.toml`` holds its DC start at ss_cold and
+ff_hot. Every run log of ``signoff sim CONFIG wakeup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3
+--out build/r24/NAME_final`` and of ``signoff sim signoff/tinsel_front.toml sleep --corner
+ss_cold,ff_hot --out build/r24/tinsel_front_sleep_final`` reports completed gmin stepping and no
+transient operating point. The sleep current at ff_hot rises from 1.525 to 1.586 uA, because the
+header now holds VDD across it. The wake figures at ss_cold, from the same wakeup runs on the tree
+before the pull-downs and with them drawn, are:
+
+=============================  ===================  ===================
+Configuration                  Without pull-downs   With pull-downs
+=============================  ===================  ===================
+``signoff/lna_enable.toml``    511.1 ns, 16.745 dB  511.1 ns, 16.745 dB
+``signoff/tinsel_front.toml``  522.2 ns, 16.541 dB  523.3 ns, 16.541 dB
+``signoff/lna_macro.toml``     522.2 ns, 16.525 dB  523.3 ns, 16.525 dB
+=============================  ===================  ===================
+
+The cancellation holds 6 dB at two corners only
+-----------------------------------------------
+
+The IIP3 gain over the grounded auxiliary read 7.86 dB at tt and 7.43 dB at ff_cold, but 5.24,
+5.17 and 2.18 dB at ss_cold, ss_hot and ff_hot in the clean-clone .ci/run of commit 30f0b85,
+against the project's aim of 6 dB at every corner, and the IIP3 at those three corners stayed
+under the aim of +14 dBm. The cause, worked out in doc/cancellation.rst from ``make curves``,
+``make window`` and ``make cancellation`` on the blocks of commit 2909da4, has two parts. The
+tap makes M1a's unit current a fixed fraction of the main current, which holds M1a on its own
+gm'' peak at every corner, and that peak falls from about 1.15 A/V3 at -40 C to 0.49 A/V3 at
+85 C. At RF the amplifier asks M1a for about 0.7 A/V3, several times M1's own gm'', because M1's
+drain swings about as much as its gate behind the cascode. Hot, the peak falls short and no VBA
+cancels. Cold, the peak overshoots and the replica sits between the two nulls, 37 mV above the
+lower one at ss_cold.
+
+Three attempts were judged at the VBA that each one's own lna_bias_aux sets, at every corner
+(the attempts table of doc/cancellation.rst):
+
+1. Raising M1's drain through VCAS, by a narrower or longer M1c in the VCAS branch. The IIP3 at
+   ss_hot and ff_hot rose to 14.5 and 17.0 dBm, but the replica then fell between the two nulls
+   at ff_cold, where the IIP3 gain dropped from 6.68 to 3.89 dB, and the gain at tt fell by
+   0.7 dB. A cascode twice as wide, or cascode gates cross-coupled to the other half's drain,
+   lowered the drain swing but cost more at tt and at the cold corners than it bought hot.
+2. Widening M1a by 1.5 and 2 times, with Cina scaled to keep the divider, at the same unit current
+   and at the same total current. The hot windows then gain real nulls (10.9 dB at ss_hot with
+   1.5 times, 5.6 dB at ff_hot with 2 times), but at 27 C and -40 C the replica sits between two
+   nulls and the IIP3 gain at tt falls to 1.3 to 5.1 dB.
+3. A tap in weak inversion with its gate on an rppd divider below VBM, whose current rises with
+   temperature. It moved VBA by 16 to 26 mV at every corner nearly alike, because its current
+   rises only about as T to the power 1.3, and it bought 6.14 dB at ss_cold only by costing ss_hot
+   and ff_cold.
+
+No attempt was kept, so the transconductor and both bias blocks cancel as before. A wider M1a with a tap whose current rises as about T to the power 2.4
+against the main current would place the replica on the lower null at every temperature
+(doc/cancellation.rst, What the circuit needs), and the aims stay in ``signoff/pending`` with the
+figures of the clean-clone run.

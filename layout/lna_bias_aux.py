@@ -25,6 +25,8 @@ DEVICES = {
     "m2ar": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     "ms": ("nmos", {"w": "10u", "l": "1u", "ng": "2"}),
     "mwd": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "mhd": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "mpd": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "rs": ("rppd", {"w": "0.5u", "l": "77u"}),
     "cw": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "cba": ("cmim", {"w": "18u", "l": "18u"}),
@@ -47,6 +49,8 @@ DROP_LIMIT_MV = 1.0
 
 # band of Metal3 tracks between the NMOS and PMOS rows, bottom up, and the ports at its right end
 TRACKS = ("vcas", "x", "vba", "y", "vbm", "w", "enb", "pa", "vdd")
+# hv runs in the x track's row, left of the x track, from the header pull-down to the MPA rail
+SHARED = {"hv": "x"}
 PINS = ("vcas", "vba", "vbm", "enb")
 TRACK, TRACK_SPACE = 1.0, 0.6
 
@@ -105,6 +109,10 @@ class Band:
         self.extend(net, x0 - 0.1, x1 + 0.1)
 
     def draw(self, right):
+        for net, row in SHARED.items():
+            (a0, a1), (b0, b1) = self.reach[net], self.reach[row]
+            if a0 < b1 + 0.5 and b0 < a1 + 0.5:
+                sys.exit(f"{NAME}: {net} comes within 0.5 um of the {row} track in their shared row")
         for net, (y0, y1) in self.tracks.items():
             x0, x1 = self.reach[net]
             if net in PINS:
@@ -308,6 +316,8 @@ def build(library, pcells):
         tracks[net] = (y, y + TRACK)
         y += TRACK + TRACK_SPACE
     band_top = y - TRACK_SPACE
+    for net, row in SHARED.items():
+        tracks[net] = tracks[row]
     band = Band(block, tracks)
 
     # place XCW, and XCBA under the left end of the band
@@ -317,7 +327,16 @@ def build(library, pcells):
     cw = (CW_X, CAP_Y, CW_X + size["cw"], CAP_Y + size["cw"])
     cba = (CBA_X, CAP_Y, CBA_X + size["cba"], CAP_Y + size["cba"])
 
-    # draw the NMOS row: MNA, the turning pair, the pull-down, the follower
+    # tuck the header and mirror pull-downs between XCBA and MNA
+    width = block.geometry["mhd"]["w"]
+    mpd_x = ROW_X - 0.7 - width
+    mhd_x = mpd_x - 0.5 - width
+    if mhd_x < cba[2] + 1.1:
+        sys.exit(f"{NAME}: the pull-downs start at {mhd_x:.2f} um, inside the XCBA bottom plate")
+    draw_mos(block, band, "mhd", mhd_x, ROW_Y, ["vss", "hv"], "enb", "vss")
+    draw_mos(block, band, "mpd", mpd_x, ROW_Y, ["vss", "pa"], "enb", "vss")
+
+    # draw the NMOS row: MNA, the turning pair, the w pull-down, the follower
     x = ROW_X
     draw_mos(block, band, "mna", x, ROW_Y, ["vss", "pa"], "vbm", "vss")
     x += block.geometry["mna"]["w"] + 2.0
@@ -377,7 +396,11 @@ def build(library, pcells):
     draw_mos(block, band, "mpa", x, pmos_y + 1.0, array_nets(MPA_DRAINS, "hv"), "pa", "hv", flip=True,
              end_dummies=True)
     x += block.geometry["mpa"]["w"]
-    block.rect(METAL[1], hv_left, rail_y, x + 0.5, rail_y + RAIL)
+    block.rect(METAL[1], hv_left, rail_y, x + 2.0, rail_y + RAIL)
+
+    # take hv down to the header pull-down on Metal4, in the gap between MPA and MPR
+    block.stack((x + 1.0, rail_y, x + 2.0, rail_y + RAIL), 1, 4)
+    band.drop("hv", x + 1.5, rail_y + RAIL, level=4, width=0.3)
     x += 3.0
     mpr_x = x
     draw_mos(block, band, "mpr", x, pmos_y, array_nets(MPR_DRAINS, "vdd"), "x", "vdd", flip=True,

@@ -27,7 +27,7 @@ RST = ROOT / "doc" / "levers.rst"
 TITLE = "Lever sweep"
 COMMAND = "python3 -m records.levers (make levers)"
 
-TREE = ("circuits", "benches", "layout", "model", "tinsel", "signoff", "Makefile")
+TREE = ("circuits", "benches", "layout", "model", "tinsel", "signoff", "doc", "Makefile")
 DESIGN = ("circuits", "benches", "layout", "model", "signoff")
 CONFIG = "signoff/tinsel_front.toml"
 LIMITS = "signoff/tinsel_front.limits.toml"

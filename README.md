@@ -138,7 +138,9 @@ runs the measurement tests, draws and extracts every leaf and the macro (`make e
 the macro's LEF (`make lef`), runs the kit's KLayout LVS deck on every leaf and the macro
 (`make klayout-lvs`), and runs `signoff run` whole on every configuration in `signoff/`
 (`crossings`, `lna_bias_aux`, `lna_bias_main`, `lna_core`, `lna_enable`, `lna_macro` and
-`tinsel_front`). On this machine (8 cores), with an empty HOME and nothing else running, the
+`tinsel_front`). Last, it reads the logs of the wakeup runs of `tinsel_front`, `lna_enable` and
+`lna_macro` at every corner and fails if any started from a transient operating point
+(`python3 -m tinsel.oplog`). On this machine (8 cores), with an empty HOME and nothing else running, the
 clean-clone run of commit 30f0b85 took 638 s of wall time and 53 CPU-minutes (3111 s user and
 44 s system, from `/usr/bin/time`), and every configuration ended in SIGNOFF PASS.
 
@@ -169,6 +171,7 @@ that names `python3 -m tinsel.X` is now made by `python3 -m records.X` (for exam
 | [`doc/layout.rst`](doc/layout.rst) | Drawn core, leaves and macro, LVS, planted faults and the flat macro against the leaves |
 | [`doc/wiring.rst`](doc/wiring.rst) | Wiring resistance of the drawn core and the VSS drop to each replica source |
 | [`doc/fingers.rst`](doc/fingers.rst) | Merged against finger-by-finger extraction of the core, with run times |
+| [`doc/cancellation.rst`](doc/cancellation.rst) | Where the cancellation holds at each corner, which path sets the window's depth, and the design attempts |
 | [`doc/crossings.rst`](doc/crossings.rst) | Every condition of use of the corner grid, the CI corners and the auxiliary bias loop |
 | [`doc/levers.rst`](doc/levers.rst) | Lever sweep behind the noise-figure fix |
 | [`doc/op.rst`](doc/op.rst) | Bias nodes and saturation margins at the five corners |
@@ -183,8 +186,9 @@ target that simulates through a configuration draws and extracts what it names f
 
 | Target | Result | What it shows |
 |---|---|---|
-| `make curves` | `doc/curves.csv`, `.png` | gm'' of M1, M1a and their sum, one half at tt |
-| `make window` | `doc/window.csv`, `.png` | IIP3 against auxiliary gate bias at five corners, schematic core |
+| `make curves` | `doc/curves.csv`, `.png` | gm'' of M1, M1a and their sum, one half at each of the five corners |
+| `make window` | `doc/window.csv`, `.png` | IIP3 against auxiliary gate bias at five corners, 5 mV steps near the best point, schematic blocks |
+| `make cancellation` | `doc/cancellation.rst`, `.csv` | Window depth of test copies with one path removed at ss_hot and ff_hot, and design attempts at every corner |
 | `make op` | `doc/op.rst`, `.csv` | Bias nodes and saturation margins, schematic core |
 | `make crossings` | `doc/crossings.rst`, `.csv` | ac, noise, twotone and loop_aux at all 48 conditions of use |
 | `make fingers` | `doc/fingers.rst`, `.csv` | Merged against finger-by-finger core, with run times |
