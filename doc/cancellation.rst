@@ -34,7 +34,9 @@ Window
 ------
 
 ``make window`` sweeps VBA with an ideal source in place of lna_bias_aux, in steps of 5 mV within
-20 mV of the best point (``doc/window.csv``, ``doc/window.png``). The range of VBA that keeps the
+20 mV of the best point (``doc/window.csv``, ``doc/window.png``). The record was made again on commit
+e0e6261, after the sleeping auxiliary mirror got its pull-downs, and every IIP3 in it came out
+the same to 0.001 dB. The range of VBA that keeps the
 IIP3 gain over the grounded auxiliary at 6 dB or more is:
 
 =======  ==============  ================  ==============================  ===============  ================

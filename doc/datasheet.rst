@@ -166,6 +166,9 @@ margin at ss_cold under the tones is 138 mV against 150 mV.
 Typical curves
 --------------
 
+The curves below come from `make datasheet-curves` on the tree of commit e0e6261, with the four
+leaves drawn and extracted.
+
 Gain and input match
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -341,4 +344,4 @@ from 0.282 to 0.318 V at tt. The IIP3 gain over the grounded auxiliary then fall
 4.15 dB, which signoff's fault check catches. `make fault-model` runs the model bench on the same
 patched copy, drawn and extracted again. The transistors' IIP3 falls from 19.08 to 15.37 dBm, and
 the model's, fitted at the new VBA, from 18.26 to 17.01 dBm (`make fault-model` on the tree of
-commit 57d0ba6).
+commit e0e6261, the same figures as on commit 57d0ba6).
