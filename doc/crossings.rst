@@ -29,15 +29,15 @@ second holds every condition. The limits on the gain, the noise figure and the I
 specification's, and the limit on the phase margin of the auxiliary bias loop is the project's
 own. The four worst conditions are the corners of ``signoff/crossings.toml``, which ``make check``
 runs with binding rows on gain, IIP3, noise figure and phase margin at each. In the clean-clone
-``.ci/run`` of commit 30f0b85 it read:
+``.ci/run`` of commit d500052 it read:
 
 ============================================  =========  ==========  =======  ========
 Condition                                     Gain (dB)  IIP3 (dBm)  NF (dB)  PM (deg)
 ============================================  =========  ==========  =======  ========
-ss_rlow_clow_1v08_hot (least noise margin)    16.28      13.68       4.880    67.87
-ss_rlow_chigh_1v08_hot (least gain)           15.25      13.93       4.849    69.55
+ss_rlow_clow_1v08_hot (least noise margin)    16.28      13.68       4.880    67.86
+ss_rlow_chigh_1v08_hot (least gain)           15.25      13.93       4.849    69.54
 ff_rhigh_chigh_1v08_hot (least IIP3)          17.01      10.57       4.192    68.87
-ff_rhigh_clow_1v32_cold (least phase margin)  19.24      20.59       2.617    60.07
+ff_rhigh_clow_1v32_cold (least phase margin)  19.24      20.59       2.617    60.05
 ============================================  =========  ==========  =======  ========
 
 Noise figure margin
@@ -62,16 +62,16 @@ lna_bias_aux sets VBA through a feedback loop whose dominant pole is the 2 pF on
 every path of the loop passes through, with Tian's voltage and current injections, so both sides
 keep their loading, and the rest of the macro is awake at its operating point. The row
 loop_aux_pm (the project's own, at least 45 degrees) read as follows with lna_bias_aux drawn and
-extracted, in the clean-clone ``.ci/run`` of commit 30f0b85:
+extracted, in the clean-clone ``.ci/run`` of commit d500052:
 
 ==========================  =====  =======  ======  =======  ======
 Corner                      tt     ss_cold  ss_hot  ff_cold  ff_hot
 ==========================  =====  =======  ======  =======  ======
-Phase margin (deg)          66.52  66.61    69.19   62.01    66.86
+Phase margin (deg)          66.50  66.59    69.18   62.00    66.85
 Unity-gain frequency (MHz)  16.85  18.86    11.31   27.34    15.22
 ==========================  =====  =======  ======  =======  ======
 
-The least margin of the grid, 60.07 degrees at ff with high rppd and low cap_cmim at 1.32 V and
+The least margin of the grid, 60.05 degrees at ff with high rppd and low cap_cmim at 1.32 V and
 -40 C, is the last corner of ``signoff/crossings.toml``. The kick row reads the ringing 40 to
 50 ns after a kick and cannot see a loop that rings at a few MHz. The loop's settling is judged
 by this phase-margin row and by the wakeup bench at every corner, which fails a wake whose output

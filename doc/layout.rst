@@ -69,16 +69,16 @@ buffers and the one-shot with its bent delay rppd and cap_cmim.
 
 Each leaf has a configuration of its own in ``signoff/``, which judges one row with the other
 blocks as schematics. ``signoff/lna_macro.toml`` judges the macro extracted flat, with the wiring
-between its blocks. The figures below are from the clean-clone ``.ci/run`` of commit 30f0b85.
+between its blocks. The figures below are from the clean-clone ``.ci/run`` of commit d500052.
 
 ================  =============  ==============  =============================  ===========================
 Block             Size (um)      Fingers merged  Row of its own configuration   Worst, margin
 ================  =============  ==============  =============================  ===========================
 lna_core          346.6 x 210.7  345 into 51     core_gain (ac)                 16.33 dB at ss_hot, 6.33 dB
 lna_bias_main     185.5 x 74.7   298 into 20     bias_main_nf (noise)           4.407 dB at ss_hot, 0.59 dB
-lna_bias_aux      105.9 x 46.0   61 into 16      bias_aux_ds_gain (dsgain, tt)  8.29 dB, 2.29 dB
+lna_bias_aux      105.9 x 46.0   63 into 18      bias_aux_ds_gain (dsgain, tt)  8.29 dB, 2.29 dB
 lna_enable        81.2 x 56.6    26 into 26      enable_wake (wakeup)           511.1 ns at ss_cold, 489 ns
-lna_macro (flat)  578.1 x 251.5  730 into 112    macro_function (wakeup)        15.41 dB at ss_hot, 5.41 dB
+lna_macro (flat)  578.1 x 251.5  732 into 114    macro_function (wakeup)        15.41 dB at ss_hot, 5.41 dB
 ================  =============  ==============  =============================  ===========================
 
 Extraction and LVS
@@ -105,7 +105,7 @@ Planted faults
 
 The planted faults are ``[[fault]]`` entries in the configuration of the block they break, each
 with a patch of the same name in ``tests/faults/``. signoff caught all five in the clean-clone
-``.ci/run`` of commit 30f0b85. The three faults of ``signoff/tinsel_front.toml`` make their slip
+``.ci/run`` of commit d500052. The three faults of ``signoff/tinsel_front.toml`` make their slip
 in the block's schematic and its layout script alike, and draw and extract the block again.
 
 .. list-table::
@@ -155,4 +155,5 @@ the merged netlist and 625 s finger by finger, for 522.2 against 530.0 ns and 16
 -j 1`` on the clean clone of commit 57d0ba6 after its ``.ci/run``, and the same on a copy of the
 configuration without its ``extracted`` key. The sign-off runs the merged netlist. The
 clean-clone ``.ci/run`` of commit 30f0b85 wrote the same values.csv for every configuration as
-the run on commit 57d0ba6.
+the run on commit 57d0ba6. These timed runs were not repeated after lna_bias_aux got its two
+pull-downs (commit e0e6261), which moved the macro's wake at ss_cold from 522.2 to 523.3 ns.
