@@ -73,9 +73,13 @@ stay in these copies, which are built under ``build/cancellation``, and never en
 
 - Holding M1's drains at their rest voltage, with the real cascode fed by a copy of M1's
   current, deepens the window the most. Holding M1a's drains helps less, and holding both
-  (drains held, real cascode) is close to holding M1's alone at ss_hot. The cascode's input
-  impedance is near 1/gm of M1, so M1's drain swings about as much as its gate at 900 MHz, and
-  M1's drain-dependent third-order terms add to what M1a must cancel.
+  (drains held, real cascode) is close to holding M1's alone at ss_hot. The cascode carries M1's
+  current at a similar density, so its input impedance is near 1/gm of M1, and M1's differential
+  drain swing at 880 MHz is 0.81, 0.66 and 0.82 of its gate swing at tt, ss_hot and ff_hot, in
+  antiphase within 8 to 23 degrees. M1's drain-dependent third-order terms then add to what M1a
+  must cancel. The ratios come from a copy of ``benches/twotone.sp`` that saves the cascode nodes
+  and the main gates instead of the outputs, run through ``python3 -m tinsel.spice`` on the
+  schematic blocks of commit 490dd02 and read with ``tinsel.measure.tone`` from 125 to 175 ns.
 - The ideal cascode, which also removes the cascode's own transfer, is the only copy that
   reaches 6 dB at ff_hot. At ff_hot the cascode device's own nonlinearity adds to the drain
   swing.
@@ -110,7 +114,11 @@ What the circuit needs
 ----------------------
 
 With M1a 1.5 to 2 times wider, so that its peak exceeds the requirement at 85 C as well, the
-lower null sits 10 to 40 mV below the replica's VBA. Keeping the replica on that null asks for
+lower null sits 10 to 40 mV below the replica's VBA. These offsets, and the law below that
+follows from them, were read off VBA sweeps of those two copies in 10 mV steps about their
+replica's VBA, made while the attempts were judged. Those sweeps are not part of ``make
+cancellation`` and are not kept in ``doc/cancellation.csv``, so the law is an estimate to be
+confirmed. Keeping the replica on that null asks for
 an auxiliary current that rises, relative to the main current, as about T to the power 2.4 (about
 1.8 times from -40 to 27 C and 1.5 times from 27 to 85 C), against T to the power 0.5 from the present
 tap. That tap, with a mismatch budget of about 3 mV at -40 C for its own devices, is the next

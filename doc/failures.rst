@@ -548,7 +548,7 @@ under the aim of +14 dBm. The cause, worked out in doc/cancellation.rst from ``m
 tap makes M1a's unit current a fixed fraction of the main current, which holds M1a on its own
 gm'' peak at every corner, and that peak falls from about 1.15 A/V3 at -40 C to 0.49 A/V3 at
 85 C. At RF the amplifier asks M1a for about 0.7 A/V3, several times M1's own gm'', because M1's
-drain swings about as much as its gate behind the cascode. Hot, the peak falls short and no VBA
+drain swings with 0.66 to 0.82 of its gate's amplitude behind the cascode. Hot, the peak falls short and no VBA
 cancels. Cold, the peak overshoots and the replica sits between the two nulls, 37 mV above the
 lower one at ss_cold.
 
