@@ -110,10 +110,17 @@ Condition                         Range
 Supply VDD                        1.08 to 1.32 V
 Temperature                       -40 to 85 C
 Reference current into IBIAS      100 uA from a PMOS mirror on VDD
-Source                            100 ohm differential, AC-coupled
+Source                            100 ohm differential, AC-coupled, each side returned to
+                                  VSS through 50 ohm (a 25 ohm common mode, as two 50 ohm
+                                  ports or a balun with a grounded centre tap give)
 Load                              200 fF a side (the mixer's gates)
 Band                              850 to 950 MHz
 ================================  ==========================================================
+
+Every figure is measured with this source, except the least real part of the input impedance,
+which is read from a current drive with no source on the inputs. With the source's common mode
+open (a balun secondary with no centre tap) the cancellation fails, and the IIP3 gain over the
+grounded auxiliary falls under 6 dB at tt. No bench of the project runs that source.
 
 The corners used throughout are tt (1.2 V, 27 C), ss_cold and ss_hot (slow devices, 1.08 V,
 -40 and 85 C, high passives) and ff_cold and ff_hot (fast devices, 1.32 V, -40 and 85 C, low

@@ -397,3 +397,8 @@ Review of the drawn macro and of the plan for the cancellation
        ff_cold, 25 mV above it at ss_cold, and there is none at ss_hot and ff_hot.
      - doc/window.csv with 5 mV steps near the best point; rows ds_gain_corners and
        iip3_mismatch; signoff/pending.
+   * - R28
+     - The source's common-mode termination was not named; with it open the cancellation fails.
+     - moderate
+     - The datasheet and README name the source: each side returned to VSS through 50 ohm.
+     - The source of every RF bench.

@@ -107,7 +107,7 @@ own configurations.
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIP, RFIN | input | 100 ohm differential RF port, AC-coupled inside the macro |
+| RFIP, RFIN | input | 100 ohm differential RF port, AC-coupled inside the macro, each side returned to VSS through 50 ohm |
 | OUTP, OUTN | output | Differential output into the mixer's 200 fF per side, DC level near VDD |
 | IBIAS | input | 100 uA reference sourced into the pin from VDD, cut off by a footer while EN is low |
 | EN | input | Enable, CMOS level on VDD, high is on |
