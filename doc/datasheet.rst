@@ -117,10 +117,11 @@ Load                              200 fF a side (the mixer's gates)
 Band                              850 to 950 MHz
 ================================  ==========================================================
 
-Every figure is measured with this source, except the least real part of the input impedance,
-which is read from a current drive with no source on the inputs. With the source's common mode
-open (a balun secondary with no centre tap) the cancellation fails, and the IIP3 gain over the
-grounded auxiliary falls under 6 dB at tt. No bench of the project runs that source.
+Every run that drives or terminates the RF inputs uses this source, except the run of the least
+real part of the input impedance, which drives current into the inputs with no source. With the
+source's common mode open (a balun secondary with no centre tap) the cancellation fails, and the
+IIP3 gain over the grounded auxiliary falls under 6 dB at tt. No bench of the project runs that
+source.
 
 The corners used throughout are tt (1.2 V, 27 C), ss_cold and ss_hot (slow devices, 1.08 V,
 -40 and 85 C, high passives) and ff_cold and ff_hot (fast devices, 1.32 V, -40 and 85 C, low

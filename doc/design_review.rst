@@ -397,8 +397,21 @@ Review of the drawn macro and of the plan for the cancellation
        ff_cold, 25 mV above it at ss_cold, and there is none at ss_hot and ff_hot.
      - doc/window.csv with 5 mV steps near the best point; rows ds_gain_corners and
        iip3_mismatch; signoff/pending.
-   * - R28
-     - The source's common-mode termination was not named; with it open the cancellation fails.
+
+Review of the datasheet's operating conditions
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The source's common-mode termination was unnamed; open, it breaks the cancellation.
      - moderate
-     - The datasheet and README name the source: each side returned to VSS through 50 ohm.
-     - The source of every RF bench.
+     - The datasheet and README name each side returned to VSS through 50 ohm.
+     - No run opens the common mode; the datasheet states it as a failing case.
