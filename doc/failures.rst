@@ -419,6 +419,33 @@ Via1 off the resistor's head in lna_enable
 The first layout put the Via1 cut of XR1's upper head off centre, which left 0.015 um of Metal1
 on one side, under the end-cap rule (V1.c1). The cut is now centred on the head.
 
+Substrate ties too far from the reference row
+---------------------------------------------
+
+In lna_bias_main, and so in the macro, the upper 0.34 um of the eight MIC and MNC units lay
+more than 20 um from a substrate tie (LU.b), because the only taps were in the vss rails below
+the footers. The kit's deck passed it, since it flags only an N+Activ shape that lies wholly
+beyond the 20 um. A row of five taps now lies under the reference row's lower tracks, tied down
+to the reference rail in Metal1, the rails' taps run along their upper edges, and MFC's rail,
+which had none, has a 4 um tap. The farthest part of N+Activ outside the n-well is 17.98 um from
+a tap.
+
+Wide VDD lines 4 um apart at the top of the macro
+-------------------------------------------------
+
+The VDD bar across the top of the macro and lna_enable's VDD rail, 6 um and 5.7 um wide, ran
+4 um apart for about 190 um, where TM2.bR asks 5 um beside a line wider than 5 um over a run of more
+than 50 um. signoff's drc did not report it. Both are VDD, so the space between them is now
+filled with TopMetal2.
+
+Fill that cut the core off VDD
+------------------------------
+
+The first cut of that fill took its pin's level into the name that held the level of the core's
+VDD pin, before the stack from that Metal1 pin to the bar was drawn, so the stack started and
+ended on TopMetal2. Magic's LVS found the core's two charge-leg PMOS on a well net of their own.
+The fill now uses names of its own and comes after the stack.
+
 The loop bench could not find the follower
 ------------------------------------------
 

@@ -43,7 +43,10 @@ Macro
 578.1 by 251.5 um (145,420 um2). The core sits on the right. The enable logic, lna_bias_main and
 lna_bias_aux stand in a column on its left, top to bottom, with their replicas at the side
 nearest the core's transconductor row. A channel between the column and the core carries VBM,
-VCAS, VBA and the enable nets on Metal4. ``make macro-png`` draws the picture above.
+VCAS, VBA and the enable nets on Metal4. The VDD bar across the top and lna_enable's VDD rail
+under it are one TopMetal2 plate, the space between them filled, because two TopMetal2 lines
+wider than 5 um that run side by side for more than 50 um need 5 um between them (TM2.bR).
+``make macro-png`` draws the picture above.
 
 ``make lef`` writes the abstract ``build/lef/lna_macro.lef`` (CLASS BLOCK, each pin on its own
 net's metal, every metal level obstructed elsewhere). Neither the GDS nor the LEF is committed.
@@ -62,7 +65,12 @@ Leaves
 The leaves are drawn with the matching their circuits need. lna_bias_main draws the PMOS mirror
 (MP0, MP1A to MP1D, MP2) in two rows of units, each row symmetric about its centre with dummies
 at its ends, MI with MN and MIC with MNC as interdigitated pairs, and the replica M1r in M1's own
-1.435 um fingers under M2r with a dummy on each side. lna_bias_aux draws the 10:4 mirror (MPA0
+1.435 um fingers under M2r with a dummy on each side. Its substrate taps run along the upper edge
+of each of its three vss rails and in a row under the reference row's lower tracks, tied down to
+the reference rail in Metal1. The part of N+Activ outside the n-well farthest from a tap, the top
+corner of M2c's active area over the VCAS branch, lies 17.98 um above the tap on MFC's rail,
+where LU.b allows 20 um (read off the drawn coordinates: the active area ends at y 22.98 um, the
+tap at 5.00 um). lna_bias_aux draws the 10:4 mirror (MPA0
 and MPA1) interdigitated in 4 um fingers with dummies, the turning mirrors as pairs, and the
 replica in one M1a unit's own fingers under its cascode with dummies. lna_enable draws the
 buffers and the one-shot with its bent delay rppd and cap_cmim.

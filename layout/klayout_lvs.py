@@ -52,6 +52,8 @@ DRAWN_ONLY = {
     "lna_bias_main": [
         ("RPTAPR", 13, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the source rail of the reference"),
         ("RPTAPF", 1, "vss sub!", "ptap1 A=10p P=22u", "substrate tap under the main replica's footer"),
+        ("RPTAPC", 1, "vss sub!", "ptap1 A=4p P=10u", "substrate tap under the VCAS branch's footer"),
+        ("RPTAPT", 5, "vss sub!", "ptap1 A=10p P=22u", "substrate taps under the reference row's lower tracks"),
         ("RNTAP", 20, "vdd well", "ntap1 A=10p P=22u", "well taps under both vdd rails of the PMOS mirror"),
         ("MDUMMYP", 4, "vdd vdd vdd well", "sg13_lv_pmos w=8u l=1u ng=2",
          "dummy at each end of both mirror rows, every terminal on vdd"),

@@ -28,6 +28,7 @@ DEVICES = {
     "ri": ("rppd", {"w": "1u", "l": "3.9u"}),
     "cap": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "ptap": ("ptap1", {"w": "10u", "l": "1u"}),
+    "ptap_mfc": ("ptap1", {"w": "4u", "l": "1u"}),   # the one tap that fits MFC's 6 um rail
     "ntap": ("ntap1", {"w": "10u", "l": "1u"}),
 }
 
@@ -60,6 +61,7 @@ TAP = 1.3       # length of the cascode drain stripes tapped below the cascode g
 RAIL = (1.5, 5.5)   # vss rails, stacked to TopMetal2
 PIN_WIDTH = 10.0
 NTAP_SPACE = 2.0    # between well taps, so that their buried n layers keep 1.5 um apart (NBL.b)
+TIE_SPACE = 1.0     # Metal1 of the substrate-tie strip clear of the reference footers beside it
 
 
 class Tracks:
@@ -223,18 +225,19 @@ def draw_cascode(block, tracks, lower, upper, centre, base, cascode_y, lift, dra
     return {"x": x, "bar": bar, "plate": plate}
 
 
-def vss_rail(block, x0, x1, taps, name):
+def vss_rail(block, x0, x1, tap, name):
     """Metal1 source rail on its substrate taps, stacked up to TopMetal1 with TopVia2 cuts for the band above."""
     box = (x0, RAIL[0], x1, RAIL[1])
     block.rect(METAL[1], *box)
-    tap_width = extent(block.pcells["ptap"], ACTIV)[0]
-    count = 0
-    if taps:
-        x = x0 + 0.5
-        while x + tap_width <= x1 - 0.5:
-            block.place("ptap", x, RAIL[0] + 1.5)
-            x += tap_width + 1.0
-            count += 1
+    # the taps 1 um apart, centred on the rail and along its upper edge, nearest the devices above
+    tap_width, tap_height = extent(block.pcells[tap], ACTIV)
+    count = int((x1 - x0) // (tap_width + 1.0))
+    if count < 1:
+        sys.exit(f"{NAME}: the {name} rail is too short for one {tap}")
+    x = (x0 + x1) / 2 - (count * (tap_width + 1.0) - 1.0) / 2
+    for _ in range(count):
+        block.place(tap, x, RAIL[1] - 0.5 - tap_height)
+        x += tap_width + 1.0
     block.stack(box, 1, 6, tag=name)
     size, space, enclosure = VIA_RULE[6]
     block.vias[(name, 6)] = block.cuts(VIA[6], box, size, space, enclosure)
@@ -304,10 +307,11 @@ def build(library, pcells):
     # lay one vss rail for the reference and the capacitors, one for each replica footer
     # The stacks meet only in the TopMetal2 band, with the pin between the reference and the
     # replicas, so that no reference current flows in a replica's path.
-    ref_box, taps = vss_rail(block, 1.5, ref_end, True, "vss_ref")
+    ref_box, taps = vss_rail(block, 1.5, ref_end, "ptap", "vss_ref")
     info["taps"]["ptap"] += taps
-    mfc_box, taps = vss_rail(block, *mfc_rail, False, "vss_mfc")
-    mfr_box, taps = vss_rail(block, *mfr_rail, True, "vss_mfr")
+    mfc_box, taps = vss_rail(block, *mfc_rail, "ptap_mfc", "vss_mfc")
+    info["taps"]["ptap"] += taps
+    mfr_box, taps = vss_rail(block, *mfr_rail, "ptap", "vss_mfr")
     info["taps"]["ptap"] += taps
     block.rect(METAL[7], 1.5, RAIL[0], mfr_rail[1], RAIL[1])
     block.rect(METAL[7], pin[0], 0.0, pin[1], RAIL[1])
@@ -320,6 +324,7 @@ def build(library, pcells):
     for name, net in (("mfi", "si"), ("mfn", "sn")):
         footers[name] = draw_unit(block, "mf", x, footer_base, footer_top, (low, net), (low, "en"))
         x += geometry["mf"]["w"] + GAP
+    footer_end = x
 
     # turn the IBIAS resistor on its side beside the pairs
     draw_resistor(block, high, "ri", 3.2, pair_base + 1.0, "ibias", "ni")
@@ -333,6 +338,21 @@ def build(library, pcells):
             x += geometry[unit]["w"] + GAP
         x += 0.5
     pair_end = x
+
+    # tie the substrate in a row of taps under the lower tracks, Metal1 down to the reference rail
+    # beside the footers, so that the reference row's upper edge lies 7.7 um from a tap rather than
+    # 19.3 um from the rail's (every part of N+Activ outside NWell within 20 um of a tie, LU.b).
+    # Only Metal2 verticals cross the strip, and only Metal3 tracks lie over it.
+    tie_x0 = footer_end + TIE_SPACE
+    tie_y = low.tracks["sn"][0]
+    tap_width = extent(pcells["ptap"], ACTIV)[0]
+    xt = tie_x0
+    while xt + tap_width <= pair_end:
+        block.place("ptap", xt, tie_y)
+        xt += tap_width + 1.0
+        info["taps"]["ptap"] += 1
+    block.rect(METAL[1], tie_x0, tie_y, xt - 1.0, tie_y + 1.0)
+    block.rect(METAL[1], tie_x0, RAIL[1] - 0.5, tie_x0 + 1.0, tie_y + 1.0)
 
     # join MI drain and MIC source at the end of the row
     for index, net in enumerate(("di", "dn")):

@@ -242,6 +242,17 @@ def build(library, folder):
     macro.rect(METAL[7], vx0 - 1.5, vy0, vx1 + 1.5, bar[1])
     macro.stack((vx0, vy0, vx1, vy1), level, 7)
 
+    # fill the space between the bar and the top leaf's VDD rail, both VDD, over the rail's run,
+    # where it is under 5 um: two TopMetal2 lines wider than 5 um that run side by side for more
+    # than 50 um need 5 um between them (TM2.bR)
+    _, (_, _, pin_end, rail_top) = pin(COLUMN[0], "vdd")
+    shift_x, shift_y = placed[COLUMN[0]]
+    rail_end = max(polygon.bounding_box()[1][0] for polygon in
+                   leaves[COLUMN[0]]["cell"].get_polygons(layer=METAL[7], datatype=0)
+                   if polygon.bounding_box()[1][1] + shift_y >= rail_top - 0.001) + shift_x
+    if bar[0] - rail_top < 5.0:
+        macro.rect(METAL[7], left + STRAP - 1.0, rail_top, max(pin_end, rail_end), bar[0])
+
     # IBIAS and EN out to the left edge on Metal3
     for leaf, port in (("lna_bias_main", "ibias"), ("lna_enable", "en_in")):
         level, (x0, y0, x1, y1) = pin(leaf, port)
