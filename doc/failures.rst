@@ -428,7 +428,7 @@ the footers. The kit's deck passed it, since it flags only an N+Activ shape that
 beyond the 20 um. A row of five taps now lies under the reference row's lower tracks, tied down
 to the reference rail in Metal1, the rails' taps run along their upper edges, and MFC's rail,
 which had none, has a 4 um tap. The farthest part of N+Activ outside the n-well is 17.98 um from
-a tap.
+a tap (read off the GDS of commit 154316b).
 
 Wide VDD lines 4 um apart at the top of the macro
 -------------------------------------------------

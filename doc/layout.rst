@@ -69,8 +69,8 @@ at its ends, MI with MN and MIC with MNC as interdigitated pairs, and the replic
 of each of its three vss rails and in a row under the reference row's lower tracks, tied down to
 the reference rail in Metal1. The part of N+Activ outside the n-well farthest from a tap, the top
 corner of M2c's active area over the VCAS branch, lies 17.98 um above the tap on MFC's rail,
-where LU.b allows 20 um (read off the drawn coordinates: the active area ends at y 22.98 um, the
-tap at 5.00 um). lna_bias_aux draws the 10:4 mirror (MPA0
+where LU.b allows 20 um (read off the GDS that ``make layout`` draws at commit 154316b: the
+active area ends at y 22.98 um, the tap at 5.00 um). lna_bias_aux draws the 10:4 mirror (MPA0
 and MPA1) interdigitated in 4 um fingers with dummies, the turning mirrors as pairs, and the
 replica in one M1a unit's own fingers under its cascode with dummies. lna_enable draws the
 buffers and the one-shot with its bent delay rppd and cap_cmim.

@@ -28,7 +28,7 @@ DEVICES = {
     "ri": ("rppd", {"w": "1u", "l": "3.9u"}),
     "cap": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "ptap": ("ptap1", {"w": "10u", "l": "1u"}),
-    "ptap_mfc": ("ptap1", {"w": "4u", "l": "1u"}),   # the one tap that fits MFC's 6 um rail
+    "ptap_mfc": ("ptap1", {"w": "4u", "l": "1u"}),   # 1 um inside each end of MFC's 6 um rail
     "ntap": ("ntap1", {"w": "10u", "l": "1u"}),
 }
 

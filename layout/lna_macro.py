@@ -247,9 +247,12 @@ def build(library, folder):
     # than 50 um need 5 um between them (TM2.bR)
     _, (_, _, pin_end, rail_top) = pin(COLUMN[0], "vdd")
     shift_x, shift_y = placed[COLUMN[0]]
-    rail_end = max(polygon.bounding_box()[1][0] for polygon in
-                   leaves[COLUMN[0]]["cell"].get_polygons(layer=METAL[7], datatype=0)
-                   if polygon.bounding_box()[1][1] + shift_y >= rail_top - 0.001) + shift_x
+    rail_ends = [polygon.bounding_box()[1][0] for polygon in
+                 leaves[COLUMN[0]]["cell"].get_polygons(layer=METAL[7], datatype=0)
+                 if polygon.bounding_box()[1][1] + shift_y >= rail_top - 0.001]
+    if not rail_ends:
+        sys.exit(f"lna_macro: {COLUMN[0]} has no TopMetal2 up to its vdd pin's top edge")
+    rail_end = max(rail_ends) + shift_x
     if bar[0] - rail_top < 5.0:
         macro.rect(METAL[7], left + STRAP - 1.0, rail_top, max(pin_end, rail_end), bar[0])
 
